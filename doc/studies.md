@@ -1,0 +1,70 @@
+# Resistor temperature coefficient on bare branches
+
+The mixer's bias current is (VDD - Vgs)/R_ref, and R_ref and the load resistors are both res_xhigh_po. ngspice holds the body of this resistor constant over temperature, because the kit writes the body as a voltage-dependent expression and the card's tc1 and tc2 are then not applied. The heads do take their own coefficient. Two cases were raised against the plan on this ground, the gain at the hot corner (S1) and the supply current at 1.89 V (S2). The block does not exist yet, so both cases were run on bare branches. The figures below belong to a reference branch and to single transconductor units, not to the mixer, and the crossing study on the whole block replaces them in step 4.
+
+## Method
+
+Every figure in this note comes from one command, run from the top of the repository:
+
+    python3 benches/studies/run.py --scratch FOLDER
+
+FOLDER must lie outside the repository. The driver runs `benches/studies/reference_branch.sp` and `benches/studies/gm_over_id_hot.sp` with ngspice 45 in batch mode, one thread a run and two runs at once. The 15 runs take about 3 s. Each run gets its own folder with a `header.spice` that holds the kit's corner section, with the passive corner swapped in as signoff does, and the run's temperature and parameters. The decks print their figures as `name = value` into `ngspice.log`, and the driver prints the tables below from them.
+
+The card gives the body tc1 = -1.47e-3 - 5e-7 Rs per kelvin, where Rs is the sheet resistance of the passive corner (2000, 1700 and 2300 ohm/sq for typical, low and high), with tc2 = 2.7e-6 per kelvin squared and tnom = 25 C. With `tc_on = 1` the deck draws the resistor at the length l = 0.0592 + f (l0 - 0.0592) um, where 0.0592 um is the card's length offset and f is the card's body factor at the run temperature. The element thus stays the kit's resistor, with its heads, voltage coefficient and corner. The factor f is 0.9951 at 27 C, 0.7950 at 125 C with low passives and 1.1817 at -40 C with high passives. The resistance read back from the runs follows f within 0.4 %, the rest being the heads.
+
+Below, "simulated" means the kit's models as ngspice runs them, and "with the card" means the same run with the body coefficient applied, which is what silicon is expected to do.
+
+## S2: supply current at 1.89 V
+
+The branch is a sky130_fd_pr__res_xhigh_po_5p73 from VDD into a diode-connected sky130_fd_pr__nfet_01v8. Two diodes run side by side in the same deck. The w40 diode (W/L 40/0.5, 8 fingers, Vgs 0.77 V at tt) sits near the tail's current density and stands for the plan. The w10 diode (W/L 10/0.5, 2 fingers, Vgs 0.94 V at tt) is strongly inverted. Resistor lengths of 11.6 um and 9.7 um set both branches near 250 uA at tt, 27 C and 1.8 V.
+
+| Corner | Supply (V) | w40 simulated (uA) | w40 with the card (uA) | w10 simulated (uA) | w10 with the card (uA) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.80 | 250.7 | 251.9 | 250.5 | 251.6 |
+| ff, 125 C, low passives | 1.71 | 280.7 | 344.2 | 267.1 | 318.1 |
+| ff, 125 C, low passives | 1.80 | 304.1 | 373.2 | 291.4 | 347.5 |
+| ff, 125 C, low passives | 1.89 | 327.6 | 402.3 | 315.9 | 377.2 |
+| ss, -40 C, high passives | 1.80 | 211.1 | 180.8 | 217.4 | 188.4 |
+
+The run folders are `reference_branch/CORNER_tc0` (simulated) and `reference_branch/CORNER_tc1` (with the card). The totals below scale the plan's 1.9 mA at tt by each branch's ratio to its simulated tt current, which assumes that every branch of the block follows its reference.
+
+| Figure | w40 | w10 | Second review |
+|---|---|---|---|
+| ff, 125 C, low passives over tt, simulated | 1.213 | 1.163 | 1.20 |
+| 1.89 V over 1.8 V at ff, 125 C, simulated | 1.077 | 1.084 | 1.07 to 1.08 |
+| With the card over simulated, ff, 125 C, 1.8 V | 1.227 | 1.193 | 1.28 |
+| With the card over simulated, ss, -40 C | 0.857 | 0.866 | |
+| ff, 125 C, 1.89 V with the card over tt simulated | 1.605 | 1.506 | about 1.63 |
+| Total there from 1.9 mA at tt (mA) | 3.05 | 2.86 | about 3.1 |
+| tt ceiling for 3.0 mA there (mA) | 1.87 | 1.99 | 1.75 |
+
+The supply step agrees with the review. The coefficient raises the current by 1.23x, not 1.28x, for two reasons. The low-passive card has tc1 = -2320 ppm/K, because its sheet is 1700 ohm/sq, and tc2 adds back 2.7 % at 125 C, so the body falls to 0.795 of its simulated value rather than 0.758. The diode's Vgs also rises by 23 mV with the higher current and takes part of the rise away. The w40 branch still exceeds 3 mA, by 0.05 mA.
+
+For the design, the tt ceiling becomes 1.85 mA of simulated current, which puts the w40 branch at 2.97 mA at ff, 125 C, low passives and 1.89 V with the card. The plan's 1.6 mA in the tails and 0.25 mA in the bias branches add to exactly 1.85 mA, so the plan's currents stand, with no room above them. The review's 1.75 mA is stricter than the bare branch needs. A tail whose drain voltage follows VDD would make the block's current rise faster with supply than this branch does, so the crossing study's run at that corner decides, and the ceiling only keeps the sizer from starting above it.
+
+## S1: gain at the hot corner
+
+Gain goes as gm R_L = (gm/Id)(Id R_L). When silicon draws k times the simulated current, R_L and R_ref move together, so the load drop Id R_L follows the drop VDD - Vgs across the reference resistor, and gm/Id of the fixed-size pair moves to its value at k Id. The gain change in dB is the sum of the two changes.
+
+The units are nfet_01v8 at L = 0.15 um and Vds = 0.4 V, with the source at 0.3 V (the tail's drain) and the body at 0 V. The w60 unit (W = 60 um, 12 fingers) gives gm/Id 12.9 at tt and 0.8 mA, the density of the first sketch. The w180 unit (W = 180 um, 36 fingers) gives 17.1, inside the plan's range of 15 to 18. gm is the derivative of the terminal drain current over a 1 mV sweep of Vgs, so the source and drain series resistance counts. The simulated current per side is 0.8 mA times the simulated ratio of the w40 branch to tt, and the current with the card uses its ratio with the card. The load drop change is that of VDD - Vgs in the w40 branch. The rows marked "review" take 0.8 mA and 1.28 x 0.8 mA at ff, 125 C with the load drop held, as the second review did.
+
+| Corner | Unit | Id simulated (mA) | Id with the card (mA) | gm/Id simulated | gm/Id with the card | gm/Id change (dB) | Load drop change (dB) | Gain change (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | w60 | 0.800 | 0.804 | 12.95 | 12.93 | -0.01 | 0.00 | -0.02 |
+| tt, 27 C, 1.8 V | w180 | 0.800 | 0.804 | 17.11 | 17.10 | -0.01 | 0.00 | -0.01 |
+| ff, 125 C, review | w60 | 0.800 | 1.024 | 10.07 | 9.24 | -0.75 | held | -0.75 |
+| ff, 125 C, review | w180 | 0.800 | 1.024 | 13.22 | 12.59 | -0.42 | held | -0.42 |
+| ff, 125 C, low passives, 1.71 V | w60 | 0.896 | 1.098 | 9.70 | 9.00 | -0.65 | -0.20 | -0.85 |
+| ff, 125 C, low passives, 1.71 V | w180 | 0.896 | 1.098 | 12.93 | 12.40 | -0.37 | -0.20 | -0.57 |
+| ff, 125 C, low passives, 1.8 V | w60 | 0.970 | 1.191 | 9.42 | 8.71 | -0.69 | -0.19 | -0.88 |
+| ff, 125 C, low passives, 1.8 V | w180 | 0.970 | 1.191 | 12.73 | 12.18 | -0.38 | -0.19 | -0.58 |
+| ss, -40 C, high passives, 1.8 V | w60 | 0.674 | 0.577 | 15.45 | 16.30 | +0.46 | +0.09 | +0.56 |
+| ss, -40 C, high passives, 1.8 V | w180 | 0.674 | 0.577 | 20.75 | 21.36 | +0.25 | +0.09 | +0.34 |
+
+The run folders are `gm_over_id_hot/tt_tracked`, `ff_hot_review`, `ff_hot_1v71_tracked`, `ff_hot_tracked` and `ss_cold_tracked`, in the order of the table.
+
+At the review's currents gm/Id falls by 0.75 dB at the sketch's density, close to the review's moderate-inversion figure of about 0.7 dB, and the square-law 1.1 dB does not apply. At the plan's density of gm/Id 17 it falls by only 0.42 dB. The load drop is not held, however. The reference diode's Vgs rises with the higher current and takes a larger share of VDD, so the drop falls by 0.2 dB at ff, 125 C. At the gain corner the two add to a loss of 0.57 dB to 0.85 dB. The cold corner moves the other way and gains 0.3 dB to 0.6 dB, so it is no gain risk. There the card lowers the current to 0.72 of tt (1.37 mA from 1.9 mA), which costs noise and bandwidth only.
+
+For the design, the plan's 10.5 dB in simulation at ff, 125 C, low passives and 1.71 V gives 9.65 dB to 9.93 dB on silicon, so it does not hold 10 dB. The sizer must hold, in simulation at that corner, 10 dB plus the loss computed at its own gm/Id from the device table, with the plan's 0.5 dB margin on top. This is 11.1 dB when the pair runs at gm/Id 17 at tt and 11.4 dB at gm/Id 13. The crossing study then runs the conversion bench there with the card's coefficient applied to every res_xhigh_po and must show at least 10 dB.
+
+The coefficient also lowers R_L by 20 % at ff, 125 C. The IF pole rises by 25 % and attenuates the LO at 910 MHz by about 2 dB less, which the quiescent bench of the crossing study shows in the isolation row.
