@@ -162,3 +162,79 @@ The figures behind the rule come from ``python3 benches/studies/run.py``, on the
    * - Gain change with the card at ss, -40 C, high passives, gm/Id 13 and 17 at tt
      - +0.56 dB, +0.34 dB
      -
+
+Review of the array arrangement
+-------------------------------
+
+The arrays of step 1 depart from the plan's tiler in four ways, described in the note "Matched arrays". The tails take the outer rows of gm_array and the pair the inner rows, the upper half of each array mirrors the lower half and is drawn upside down, dummies in the quad sit on islands of their own, and the wiring uses li1, met1 and met2 only. A reviewer with no part in the work read the plan, the note and the tiler and drawing code, measured wire lengths in the GDS, and hunted for failing cases. The estimates below are the reviewer's, from the kit's current limits at 90 C and Magic's sidewall capacitance. No extracted netlist was simulated.
+
+.. list-table:: Findings against the array arrangement
+   :header-rows: 1
+   :widths: 5 30 7 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - A1
+     - Every track joined its bus through one via1 and every track was 0.3 um wide. A tail row sent 0.8 mA through one via into the VSS strap, 2.8 times the via1 limit, and the 0.3 um VSS strap carried 1.6 mA.
+     - high
+     - Source and drain buses and the VSS strap are 1 um wide with 2 x 3 via1 on a met2 pad at each track, tracks are 0.45 um wide.
+     - DRC and LVS in ``signoff run``. No current-density check exists in the project or in signoff.
+     - fixed in step 1
+   * - A2
+     - The buses followed the port order, so the LOP bus ran 4.9 um beside IFN_INT (about 0.4 fF, four times the plan's visible level of 0.1 fF) with no counterpart on IFP_INT.
+     - medium
+     - Source and drain buses first, then a VSS shield bus, then the gate buses.
+     - The cargo test a_ground_shield_separates_gate_buses_from_the_others.
+     - fixed in step 1
+   * - A3
+     - The sizing reader refuses an M1 unlike M2 to M4, and a row draws every unit at its first device's width, so the halved-width faults would stop the build or fail LVS instead of the offset row.
+     - medium
+     - The tiler must draw each unit at its own device's width, with a new island where the width changes, and the fault patch relaxes the partner check.
+     - halved_quad_width_offset in ``signoff run``.
+     - planned, step 4
+   * - A4
+     - With dummies on islands of their own, every island end of the quad held M1 or M3, so each switching pair carried about 5 mV of built-in offset from the trench, cancelled only by the double balance.
+     - low
+     - Half-rows follow M1 M2 M2 M1 M2 M1 M1 M2, so the two ends of an island go to the two devices of one pair.
+     - The cargo test quad_island_ends_go_to_both_devices_of_a_pair.
+     - fixed in step 1
+   * - A5
+     - The pair rows of gm_array split into six islands, so 8 of 12 gates of each device sit at a trench edge, about +21 mV on both.
+     - low
+     - None in this step. The shift is the same on M5 and M6, and an order with fewer breaks puts more trench edges on one device. The device table of step 2 must characterise such an edge unit.
+     - The gm/Id comparison of step 2.
+     - open, step 2
+   * - A6
+     - LON ran beside a VSS track that LOP lacked, and IFN_INT beside A with no B beside IFP_INT.
+     - low
+     - VSS tracks on both sides of the gate tracks and between the drain and source tracks.
+     - The cargo test gate_tracks_never_neighbour_source_or_drain_tracks.
+     - fixed in step 1
+   * - A7
+     - In gm_array RF_GN ran 20 um beside SA against 4.9 um of RF_GP beside B.
+     - low
+     - The VSS shield bus now separates the RF buses from SA, SB, A and B.
+     - The cargo test of A2.
+     - fixed in step 1
+   * - A8
+     - met2 holds the tracks, so no grounded met2 floor can lie under LO lines over the arrays.
+     - low
+     - The block's met3 LO pair lands at the LO bus ends outside the rows.
+     - The layout of step 3.
+     - planned, step 3
+   * - A9
+     - The centroid checker takes one centre and the largest unit pitch for all four devices of gm_array, and cannot see an xy gradient that the two pair rows cancel only together.
+     - low
+     - None in this step. Both centroids lie on the centre by construction, and the residual from a saddle-shaped gradient is about 0.04 mV against a Pelgrom sigma of 0.6 mV.
+     - checks/centroid.py in ``make check-layout``.
+     - accepted
+   * - A10
+     - The two faults of step 1 after these changes.
+     - none
+     - Both are still caught.
+     - ``signoff run``, faults.
+     - run

@@ -63,3 +63,19 @@ fn ring_surrounds_the_diffusion() {
         assert_eq!(area, expected, "{}", array.name);
     }
 }
+
+#[test]
+fn a_ground_shield_separates_gate_buses_from_the_others() {
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    for array in &block.arrays {
+        let cell = layout::array_cell(array);
+        let on_diffusion = |net: &str| array.devices.iter().any(|d| d.drain == net || d.source == net);
+        let x_of = |net: &str| cell.labels.iter().find(|label| label.text == net).unwrap().x;
+        let signal: Vec<&str> = array.ports.iter().map(String::as_str).filter(|p| *p != array.ground).collect();
+        let last_diffusion = signal.iter().filter(|p| on_diffusion(p)).map(|p| x_of(p)).max().unwrap();
+        let first_gate = signal.iter().filter(|p| !on_diffusion(p)).map(|p| x_of(p)).min().unwrap();
+        assert!(last_diffusion < first_gate, "{}", array.name);
+        let shield = cell.on(MET1).any(|r| r.x0 > last_diffusion && r.x1 < first_gate && r.height() > 10_000);
+        assert!(shield, "{}: no shield bus between the gate buses and the others", array.name);
+    }
+}

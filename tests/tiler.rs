@@ -112,3 +112,50 @@ fn units_sharing_a_source_share_diffusion() {
     // tails and their dummies all sit on the ground net
     assert_eq!(plan.rows[0].islands.len(), 1);
 }
+
+#[test]
+fn quad_island_ends_go_to_both_devices_of_a_pair() {
+    let block = with_units("tests/cases/arrays.json", 8);
+    let array = &block.arrays[0];
+    let plan = tiler::plan(array);
+    for row in &plan.rows {
+        let device_islands: Vec<_> = row.islands[1..row.islands.len() - 1].to_vec();
+        for (x0, x1) in device_islands {
+            let inside: Vec<_> = (0..row.slots.len()).filter(|&i| row.slot_x[i] >= x0 && row.slot_x[i] < x1).collect();
+            let first = row.slots[inside[0]];
+            let last = row.slots[*inside.last().unwrap()];
+            assert_ne!(first, last, "both ends of an island hold the same device");
+        }
+    }
+    let rows = tiler::order(array);
+    let names: Vec<_> = rows[0]
+        .iter()
+        .map(|slot| match slot {
+            Slot::Device(index) => array.devices[*index].name.as_str(),
+            Slot::Dummy => "D",
+        })
+        .collect();
+    assert_eq!(names.join(" "), "D M1 M2 M2 M1 M2 M1 M1 M2 M3 M4 M4 M3 M4 M3 M3 M4 D");
+}
+
+#[test]
+fn gate_tracks_never_neighbour_source_or_drain_tracks() {
+    let block = with_units("tests/cases/arrays.json", 8);
+    for array in &block.arrays {
+        let plan = tiler::plan(array);
+        let gate_nets: Vec<&str> = array.devices.iter().map(|d| d.gate.as_str()).collect();
+        let diffusion_nets: Vec<&str> = array.devices.iter().flat_map(|d| [d.drain.as_str(), d.source.as_str()]).collect();
+        let mut tracks: Vec<(i64, &str)> = Vec::new();
+        for row in &plan.rows {
+            for (net, local) in row.lower_tracks().into_iter().chain(row.upper_tracks()) {
+                tracks.push((row.global_y(local), net));
+            }
+        }
+        tracks.sort();
+        for pair in tracks.windows(2) {
+            let (a, b) = (pair[0].1, pair[1].1);
+            let crossing = |x: &str, y: &str| gate_nets.contains(&x) && x != array.ground && diffusion_nets.contains(&y) && y != array.ground;
+            assert!(!crossing(a, b) && !crossing(b, a), "{}: {a} beside {b}", array.name);
+        }
+    }
+}

@@ -18,15 +18,24 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     let mut cell = Cell::new(&array.name);
 
     // BUSES AND RING POSITIONS
+    // Source and drain buses come first, then a ground shield, then the gate buses, so that
+    // no LO or RF gate bus runs beside an IF or tail net.
     let rows_left = plan.rows.iter().map(Row::left).min().unwrap_or(0);
     let rows_right = plan.rows.iter().map(Row::right).max().unwrap_or(0);
-    let bus_nets: Vec<&String> = array.ports.iter().filter(|port| **port != array.ground).collect();
-    let bus_x: BTreeMap<&str, i64> = bus_nets
-        .iter()
-        .enumerate()
-        .map(|(index, net)| (net.as_str(), rows_right + 900 + index as i64 * BUS_PITCH))
-        .collect();
-    let content_right = bus_x.values().max().map(|x| x + VIA_END).unwrap_or(rows_right);
+    let on_diffusion = |port: &String| array.devices.iter().any(|d| d.drain == *port || d.source == *port);
+    let signal: Vec<&String> = array.ports.iter().filter(|port| **port != array.ground).collect();
+    let mut buses: Vec<&str> = signal.iter().filter(|port| on_diffusion(port)).map(|port| port.as_str()).collect();
+    buses.push(array.ground.as_str());
+    buses.extend(signal.iter().filter(|port| !on_diffusion(port)).map(|port| port.as_str()));
+    // only source and drain buses carry DC current, so gate buses and the shield stay narrow
+    let bus_width = |net: &str| if net != array.ground && on_diffusion(&net.to_string()) { BUS_WIDTH } else { STRAP_WIDTH };
+    let mut bus_x: BTreeMap<&str, i64> = BTreeMap::new();
+    let mut edge = rows_right + 600;
+    for net in &buses {
+        bus_x.insert(*net, edge + bus_width(net) / 2);
+        edge += bus_width(net) + BUS_SPACE;
+    }
+    let content_right = edge - BUS_SPACE;
     let content = Rect::new(
         rows_left - 200,
         plan.rows.first().map(Row::bottom).unwrap_or(0),
@@ -35,7 +44,7 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     );
     let inner = content.grow(RING_MARGIN);
     let ring_x = inner.x1 + RING_TAP_WIDTH / 2;
-    let track_end = |net: &str| if net == array.ground { ring_x + VIA_END } else { bus_x[net] + VIA_END };
+    let track_end = |net: &str| if net == array.ground { ring_x + BUS_WIDTH / 2 } else { bus_x[net] + bus_width(net) / 2 };
 
     // ROWS
     let mut track_ys: BTreeMap<String, Vec<i64>> = BTreeMap::new();
@@ -53,17 +62,24 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     }
 
     // BUSES
-    for net in &bus_nets {
-        let Some(ys) = track_ys.get(net.as_str()) else { continue };
-        let x = bus_x[net.as_str()];
-        let low = ys.iter().min().unwrap() - VIA_END;
-        let high = ys.iter().max().unwrap() + VIA_END;
-        let bus = Rect::new(x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high);
+    for net in &buses {
+        let Some(ys) = track_ys.get(*net) else { continue };
+        let (x, width) = (bus_x[net], bus_width(net));
+        let reach = if width == BUS_WIDTH { JOINT_HEIGHT / 2 + ENCLOSE_VIA1_END } else { VIA_END };
+        let low = ys.iter().min().unwrap() - reach;
+        let high = ys.iter().max().unwrap() + reach;
+        let bus = Rect::new(x - width / 2, low, x + width / 2, high);
         cell.add(MET1, bus);
         for &y in ys {
-            cell.add(VIA1, Rect::centred(x, y, VIA1_SIZE, VIA1_SIZE));
+            if width == BUS_WIDTH {
+                joint(&mut cell, x, y);
+            } else {
+                cell.add(VIA1, Rect::centred(x, y, VIA1_SIZE, VIA1_SIZE));
+            }
         }
-        port(&mut cell, net, bus);
+        if *net != array.ground {
+            port(&mut cell, net, bus);
+        }
     }
 
     // RING
@@ -134,12 +150,10 @@ fn draw_row(
     }
 
     // TRACKS
-    let tracks = row.lower_nets.iter().map(|net| (net, row.lower_track(net).unwrap()));
-    let tracks = tracks.chain(row.upper_nets.iter().map(|net| (net, row.upper_track(net).unwrap())));
-    for (net, local) in tracks.collect::<Vec<_>>() {
+    for (net, local) in row.lower_tracks().into_iter().chain(row.upper_tracks()) {
         let rect = row.rect(row.left() - 200, local - TRACK_WIDTH / 2, track_end(net), local + TRACK_WIDTH / 2);
         cell.add(MET2, rect);
-        track_ys.entry(net.clone()).or_default().push(row.global_y(local));
+        track_ys.entry(net.to_string()).or_default().push(row.global_y(local));
     }
 }
 
@@ -175,15 +189,26 @@ fn ring(cell: &mut Cell, array: &Array, inner: Rect, ground_tracks: Vec<i64>) {
     }
 
     // ground strap over the right side
-    let strap = Rect::new(right_x - STRAP_WIDTH / 2, inner.y0, right_x + STRAP_WIDTH / 2, inner.y1);
+    let strap = Rect::new(right_x - BUS_WIDTH / 2, inner.y0, right_x + BUS_WIDTH / 2, inner.y1);
     cell.add(MET1, strap);
     for y in contact_row(strap.y0 + MET1_ENCLOSE_MCON_END, strap.y1 - MET1_ENCLOSE_MCON_END, MCON_SIZE, MCON_SPACE) {
         cell.add(MCON, Rect::centred(right_x, y, MCON_SIZE, MCON_SIZE));
     }
     for y in ground_tracks {
-        cell.add(VIA1, Rect::centred(right_x, y, VIA1_SIZE, VIA1_SIZE));
+        joint(cell, right_x, y);
     }
     port(cell, &array.ground, strap);
+}
+
+/// A met2 pad under a bus with 2 x 3 via1
+fn joint(cell: &mut Cell, x: i64, y: i64) {
+    cell.add(MET2, Rect::centred(x, y, BUS_WIDTH, JOINT_HEIGHT));
+    let pitch = VIA1_SIZE + VIA1_SPACE;
+    for column in -1..=1 {
+        for row in [-1, 1] {
+            cell.add(VIA1, Rect::centred(x + column * pitch, y + row * pitch / 2, VIA1_SIZE, VIA1_SIZE));
+        }
+    }
 }
 
 fn port(cell: &mut Cell, net: &str, rect: Rect) {

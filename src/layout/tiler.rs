@@ -28,7 +28,9 @@ pub struct Row {
     pub slot_x: Vec<i64>,
     /// diffusion islands, one a run of units sharing a source net
     pub islands: Vec<(i64, i64)>,
+    /// gate-side tracks from the diffusion outwards; the ground net may hold several
     pub lower_nets: Vec<String>,
+    /// source and drain tracks from the diffusion outwards
     pub upper_nets: Vec<String>,
 }
 
@@ -82,16 +84,26 @@ impl Row {
         Rect::new(x0, self.global_y(local_y0), x1, self.global_y(local_y1))
     }
 
-    /// Local centre of the gate-side track of a net
+    /// Local centre of the gate-side track of a net, the nearest where there are several
     pub fn lower_track(&self, net: &str) -> Option<i64> {
         let index = self.lower_nets.iter().position(|n| n == net)?;
         Some(-LOWER_FIRST - index as i64 * TRACK_PITCH)
     }
 
-    /// Local centre of the diffusion-side track of a net
+    /// Local centre of the diffusion-side track of a net, the nearest where there are several
     pub fn upper_track(&self, net: &str) -> Option<i64> {
         let index = self.upper_nets.iter().position(|n| n == net)?;
         Some(self.finger_width + UPPER_FIRST + index as i64 * TRACK_PITCH)
+    }
+
+    pub fn lower_tracks(&self) -> Vec<(&str, i64)> {
+        let local = |index: usize| -LOWER_FIRST - index as i64 * TRACK_PITCH;
+        self.lower_nets.iter().enumerate().map(|(index, net)| (net.as_str(), local(index))).collect()
+    }
+
+    pub fn upper_tracks(&self) -> Vec<(&str, i64)> {
+        let local = |index: usize| self.finger_width + UPPER_FIRST + index as i64 * TRACK_PITCH;
+        self.upper_nets.iter().enumerate().map(|(index, net)| (net.as_str(), local(index))).collect()
     }
 
     fn below(&self) -> i64 {
@@ -140,7 +152,8 @@ pub fn slot_nets<'a>(array: &'a Array, slot: Slot) -> (&'a str, &'a str, &'a str
 /// device's centroid lands on the array centre whatever the unit count.
 pub fn order(array: &Array) -> Vec<Vec<Slot>> {
     let groups: Vec<Vec<Vec<usize>>> = match array.kind {
-        ArrayKind::Quad => vec![vec![vec![0, 1, 1, 0], vec![2, 3, 3, 2]]],
+        // the two ends of each half-row go to the two devices of its switching pair
+        ArrayKind::Quad => vec![vec![vec![0, 1, 1, 0, 1, 0, 0, 1], vec![2, 3, 3, 2, 3, 2, 2, 3]]],
         ArrayKind::Transconductor => vec![vec![vec![2, 3, 3, 2]], vec![vec![0, 1, 1, 0]]],
     };
 
@@ -235,13 +248,30 @@ fn place_row(array: &Array, slots: Vec<Slot>) -> Row {
     let slot_x = slot_x.into_iter().map(|x| x - shift).collect();
     let islands = islands.into_iter().map(|(a, b)| (a - shift, b - shift)).collect();
 
-    let mut lower_nets = Vec::new();
-    let mut upper_nets = Vec::new();
+    let mut gates = Vec::new();
+    let mut drains = Vec::new();
+    let mut sources = Vec::new();
     for slot in &slots {
         let (drain, gate, source) = slot_nets(array, *slot);
-        lower_nets.push(gate.to_string());
-        upper_nets.push(drain.to_string());
-        upper_nets.push(source.to_string());
+        gates.push(gate.to_string());
+        drains.push(drain.to_string());
+        sources.push(source.to_string());
+    }
+
+    // ground tracks between the groups, so that no gate track lies beside a drain or source track
+    let ground = &array.ground;
+    let signal = |nets: &[String]| -> Vec<String> {
+        port_order(array, nets.iter().filter(|net| *net != ground).cloned().collect())
+    };
+    let mut lower_nets = vec![ground.clone()];
+    lower_nets.extend(signal(&gates));
+    lower_nets.push(ground.clone());
+    let mut upper_nets = vec![ground.clone()];
+    upper_nets.extend(signal(&drains));
+    upper_nets.push(ground.clone());
+    let source_nets = signal(&sources);
+    if !source_nets.is_empty() {
+        upper_nets.extend(source_nets);
     }
     Row {
         slots,
@@ -251,8 +281,8 @@ fn place_row(array: &Array, slots: Vec<Slot>) -> Row {
         flipped: false,
         slot_x,
         islands,
-        lower_nets: port_order(array, lower_nets),
-        upper_nets: port_order(array, upper_nets),
+        lower_nets,
+        upper_nets,
     }
 }
 

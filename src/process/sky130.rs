@@ -63,9 +63,14 @@ pub const POLY_END_CAP: i64 = 150;
 // WIRES
 pub const LI_WIDTH: i64 = 170;
 pub const STRAP_WIDTH: i64 = 300;
-pub const TRACK_WIDTH: i64 = 300;
-pub const TRACK_PITCH: i64 = 600;
-pub const BUS_PITCH: i64 = 600;
+/// met2 tracks carry up to a row's share of the tail current
+pub const TRACK_WIDTH: i64 = 450;
+pub const TRACK_PITCH: i64 = 750;
+/// met1 buses carry a whole net's current, through 2 x 3 via1 at each track
+pub const BUS_WIDTH: i64 = 1000;
+pub const BUS_SPACE: i64 = 400;
+pub const JOINT_HEIGHT: i64 = 600;
+pub const VIA1_SPACE: i64 = 170;
 pub const RING_TAP_WIDTH: i64 = 410;
 pub const RING_MARGIN: i64 = 700;
 
