@@ -86,14 +86,12 @@ impl Row {
 
     /// Local centre of the gate-side track of a net, the nearest where there are several
     pub fn lower_track(&self, net: &str) -> Option<i64> {
-        let index = self.lower_nets.iter().position(|n| n == net)?;
-        Some(-LOWER_FIRST - index as i64 * TRACK_PITCH)
+        self.lower_tracks().into_iter().find(|(n, _)| *n == net).map(|(_, y)| y)
     }
 
     /// Local centre of the diffusion-side track of a net, the nearest where there are several
     pub fn upper_track(&self, net: &str) -> Option<i64> {
-        let index = self.upper_nets.iter().position(|n| n == net)?;
-        Some(self.finger_width + UPPER_FIRST + index as i64 * TRACK_PITCH)
+        self.upper_tracks().into_iter().find(|(n, _)| *n == net).map(|(_, y)| y)
     }
 
     pub fn lower_tracks(&self) -> Vec<(&str, i64)> {
@@ -269,10 +267,7 @@ fn place_row(array: &Array, slots: Vec<Slot>) -> Row {
     let mut upper_nets = vec![ground.clone()];
     upper_nets.extend(signal(&drains));
     upper_nets.push(ground.clone());
-    let source_nets = signal(&sources);
-    if !source_nets.is_empty() {
-        upper_nets.extend(source_nets);
-    }
+    upper_nets.extend(signal(&sources));
     Row {
         slots,
         finger_width,
