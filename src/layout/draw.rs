@@ -22,13 +22,13 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     // no LO or RF gate bus runs beside an IF or tail net.
     let rows_left = plan.rows.iter().map(Row::left).min().unwrap_or(0);
     let rows_right = plan.rows.iter().map(Row::right).max().unwrap_or(0);
-    let on_diffusion = |port: &String| array.devices.iter().any(|d| d.drain == *port || d.source == *port);
+    let on_diffusion = |net: &str| array.devices.iter().any(|d| d.drain == net || d.source == net);
     let signal: Vec<&String> = array.ports.iter().filter(|port| **port != array.ground).collect();
     let mut buses: Vec<&str> = signal.iter().filter(|port| on_diffusion(port)).map(|port| port.as_str()).collect();
     buses.push(array.ground.as_str());
     buses.extend(signal.iter().filter(|port| !on_diffusion(port)).map(|port| port.as_str()));
     // only source and drain buses carry DC current, so gate buses and the shield stay narrow
-    let bus_width = |net: &str| if net != array.ground && on_diffusion(&net.to_string()) { BUS_WIDTH } else { STRAP_WIDTH };
+    let bus_width = |net: &str| if net != array.ground && on_diffusion(net) { BUS_WIDTH } else { STRAP_WIDTH };
     let mut bus_x: BTreeMap<&str, i64> = BTreeMap::new();
     let mut edge = rows_right + 600;
     for net in &buses {
