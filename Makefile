@@ -8,7 +8,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SPICE := $(ARRAYS:%=build/spice/%.spice)
 GDS := $(ARRAYS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout check test test-tool test-checks check-layout signoff clean
+.PHONY: all netlist layout gates check test test-tool test-checks check-layout check-extracted signoff clean
 
 all: netlist layout
 
@@ -21,8 +21,11 @@ netlist: $(TOOL)
 layout: $(TOOL)
 	$(TOOL) layout $(SIZING) --out build/gds
 
+gates: $(TOOL)
+	$(TOOL) gates $(SIZING)
+
 # CHECKS
-check: test check-layout signoff
+check: test check-layout signoff check-extracted
 
 test: test-tool test-checks
 
@@ -32,11 +35,25 @@ test-tool:
 test-checks:
 	$(PYTHON) -m pytest -q tests/checks
 
-check-layout: netlist layout
+check-layout: netlist layout gates
 	@for array in $(ARRAYS); do \
 	  $(PYTHON) checks/centroid.py --gds build/gds/$$array.gds --spice build/spice/$$array.spice \
 	    --cell $$array --ground VSS --max-fraction 0.1 || exit 1; \
+	  $(PYTHON) checks/current_density.py --gds build/gds/$$array.gds --spice build/spice/$$array.spice \
+	    --sizing $(SIZING) --cell $$array --ground VSS --max-fraction 0.5 || exit 1; \
 	done
+
+# EXTRACTED ARRAYS
+# the netlists with wire resistance of the sign-off run just made
+EXTRACTED := build/signoff/gilbert_mixer/netlists
+
+check-extracted: signoff
+	$(PYTHON) checks/pair_balance.py --netlist $(EXTRACTED)/quad_array.spice --cell quad_array \
+	  --pair IFP_INT:IFN_INT --pair LOP:LON --pair A:B --mirror A:B,LOP:LON --feedthrough LOP:LON/IFP_INT:IFN_INT
+	$(PYTHON) checks/pair_balance.py --netlist $(EXTRACTED)/gm_array.spice --cell gm_array \
+	  --pair A:B --pair RF_GP:RF_GN --pair SA:SB --mirror A:B,RF_GP:RF_GN,SA:SB
+	$(PYTHON) benches/arrays/tail_drop.py --extracted $(EXTRACTED)/gm_array.spice \
+	  --schematic build/spice/gm_array.spice --run-dir build/benches/tail_drop --current-ma 0.8 --corner tt --max-drop-mv 2
 
 # SIGN-OFF
 # signoff exits 0 on OPEN, so the verdict line is read as well

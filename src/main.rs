@@ -26,6 +26,8 @@ enum Command {
         #[arg(long, default_value = "build/gds")]
         out: PathBuf,
     },
+    /// Print the gate resistance of every device as drawn
+    Gates { sizing: PathBuf },
 }
 
 fn main() -> ExitCode {
@@ -33,6 +35,7 @@ fn main() -> ExitCode {
     let result = match cli.command {
         Command::Netlist { sizing, out } => write_netlists(&sizing, &out),
         Command::Layout { sizing, out } => write_layouts(&sizing, &out),
+        Command::Gates { sizing } => print_gates(&sizing),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -60,12 +63,39 @@ fn write_netlists(sizing: &Path, out: &Path) -> Result<(), String> {
 
 fn write_layouts(sizing: &Path, out: &Path) -> Result<(), String> {
     let block = sizing::read(sizing).map_err(|error| error.to_string())?;
-    let cells: Vec<_> = block.arrays.iter().map(layout::array_cell).collect();
+    let cells = block.arrays.iter().map(layout::array_cell).collect::<Result<Vec<_>, _>>()?;
     create(out)?;
     for cell in cells {
         let path = out.join(format!("{}.gds", cell.name));
         layout::write_gds(&cell, &path)?;
         println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn print_gates(sizing: &Path) -> Result<(), String> {
+    let block = sizing::read(sizing).map_err(|error| error.to_string())?;
+    println!(
+        "{:<12} {:<7} {:<8} {:>7} {:>5} {:>10} {:>11} {:>10} {:>8} {:>9}",
+        "array", "device", "gate", "fingers", "ends", "finger_ohm", "fingers_ohm", "tracks_ohm", "bus_ohm", "total_ohm"
+    );
+    for array in &block.arrays {
+        let plan = layout::tiler::plan(array)?;
+        for figure in layout::gate::array(array, &plan) {
+            println!(
+                "{:<12} {:<7} {:<8} {:>7} {:>5} {:>10.1} {:>11.2} {:>10.2} {:>8.2} {:>9.2}",
+                array.name,
+                figure.device,
+                figure.gate,
+                figure.fingers,
+                figure.finger.ends,
+                figure.finger.ohm(),
+                figure.fingers_ohm,
+                figure.tracks_ohm,
+                figure.bus_ohm,
+                figure.total_ohm
+            );
+        }
     }
     Ok(())
 }

@@ -1,12 +1,12 @@
 //! The sizing file: every matched device with its unit, count and nets.
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::circuit::{Array, ArrayKind, Block, Device};
+use crate::circuit::{Array, ArrayKind, Block, DcState, Device};
 use crate::process::sky130;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -44,6 +44,15 @@ struct ArrayEntry {
     ports: Vec<String>,
     ground: String,
     devices: Vec<DeviceEntry>,
+    #[serde(default)]
+    dc_states: Vec<StateEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StateEntry {
+    name: String,
+    currents_ma: BTreeMap<String, f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -160,7 +169,30 @@ fn array(entry: ArrayEntry, key: &str) -> Result<Array, Failure> {
         }
     }
 
-    Ok(Array { name: entry.name, kind, ports: entry.ports, ground: entry.ground, devices })
+    let mut dc_states = Vec::new();
+    for (index, state) in entry.dc_states.into_iter().enumerate() {
+        let key = format!("{key}.dc_states[{index}]");
+        if !is_name(&state.name) || dc_states.iter().any(|known: &DcState| known.name == state.name) {
+            return Err((format!("{key}.name"), format!("{:?} is not a new state name", state.name)));
+        }
+        for name in state.currents_ma.keys() {
+            if !devices.iter().any(|device| device.name == *name) {
+                return Err((format!("{key}.currents_ma.{name}"), format!("{name} is not a device of the array")));
+            }
+        }
+        for device in &devices {
+            match state.currents_ma.get(&device.name) {
+                None => return Err((format!("{key}.currents_ma"), format!("no current for {}", device.name))),
+                Some(current) if !(current.is_finite() && *current >= 0.0) => {
+                    return Err((format!("{key}.currents_ma.{}", device.name), format!("{current} mA is not a drain current")))
+                }
+                Some(_) => {}
+            }
+        }
+        dc_states.push(DcState { name: state.name, currents_ma: state.currents_ma });
+    }
+
+    Ok(Array { name: entry.name, kind, ports: entry.ports, ground: entry.ground, devices, dc_states })
 }
 
 fn partners(kind: ArrayKind) -> Vec<(usize, usize)> {

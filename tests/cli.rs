@@ -99,3 +99,52 @@ fn unused_port() {
     let sizing = variant(folder.path(), |doc| doc["arrays"][0]["ports"].as_array_mut().unwrap().push("SPARE".into()));
     refused(&sizing, folder.path(), &["arrays[0].ports[7]", "SPARE"]);
 }
+
+#[test]
+fn longest_length_is_read() {
+    let folder = tempfile::tempdir().unwrap();
+    let sizing = variant(folder.path(), |doc| {
+        for index in [2, 3] {
+            doc["arrays"][1]["devices"][index]["length_um"] = 20.0.into();
+        }
+    });
+    for command in ["netlist", "layout"] {
+        let (ok, message) = run(command, &sizing, &folder.path().join(command));
+        assert!(ok, "{command}: {message}");
+    }
+    let text = std::fs::read_to_string(folder.path().join("netlist/gm_array.spice")).unwrap();
+    for nodes in ["XM7_0 SA VTAIL", "XM8_5 SB VTAIL"] {
+        let finger = format!("{nodes} VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=20");
+        assert!(text.lines().any(|line| line == finger), "{finger:?} not in {text}");
+    }
+    assert!(folder.path().join("layout/gm_array.gds").is_file());
+}
+
+#[test]
+fn length_past_the_longest_is_refused() {
+    let folder = tempfile::tempdir().unwrap();
+    let sizing = variant(folder.path(), |doc| {
+        for index in [2, 3] {
+            doc["arrays"][1]["devices"][index]["length_um"] = 20.005.into();
+        }
+    });
+    refused(&sizing, folder.path(), &["arrays[1].devices[2].length_um", "20.005 um is outside 0.15 to 20 um"]);
+}
+
+#[test]
+fn state_without_a_device_current() {
+    let folder = tempfile::tempdir().unwrap();
+    let sizing = variant(folder.path(), |doc| {
+        doc["arrays"][0]["dc_states"][1]["currents_ma"].as_object_mut().unwrap().remove("M4");
+    });
+    refused(&sizing, folder.path(), &["arrays[0].dc_states[1].currents_ma", "no current for M4"]);
+}
+
+#[test]
+fn state_with_a_negative_or_unknown_current() {
+    let folder = tempfile::tempdir().unwrap();
+    let sizing = variant(folder.path(), |doc| doc["arrays"][1]["dc_states"][0]["currents_ma"]["M6"] = (-0.1).into());
+    refused(&sizing, folder.path(), &["arrays[1].dc_states[0].currents_ma.M6", "-0.1 mA"]);
+    let sizing = variant(folder.path(), |doc| doc["arrays"][1]["dc_states"][0]["currents_ma"]["M9"] = 1.0.into());
+    refused(&sizing, folder.path(), &["arrays[1].dc_states[0].currents_ma.M9", "not a device"]);
+}

@@ -1,14 +1,14 @@
 use std::path::Path;
 
-use kunquadsizer::layout::{self, tiler};
-use kunquadsizer::process::sky130::{DIFF, MET1, MET1_LABEL, MET1_PIN, POLY, TAP};
+use kunquadsizer::layout::{self, draw, gate, tiler};
+use kunquadsizer::process::sky130::{DIFF, LICON, MET1, MET1_LABEL, MET1_PIN, POLY, TAP};
 use kunquadsizer::sizing;
 
 #[test]
 fn every_port_is_labelled_on_metal() {
     let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
     for array in &block.arrays {
-        let cell = layout::array_cell(array);
+        let cell = layout::array_cell(array).unwrap();
         for port in &array.ports {
             let labels: Vec<_> = cell.labels.iter().filter(|label| label.text == *port).collect();
             assert_eq!(labels.len(), 1, "{} {port}", array.name);
@@ -24,8 +24,8 @@ fn every_port_is_labelled_on_metal() {
 fn drawn_gates_are_the_planned_ones() {
     let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
     for array in &block.arrays {
-        let plan = tiler::plan(array);
-        let cell = layout::array_cell(array);
+        let plan = tiler::plan(array).unwrap();
+        let cell = layout::array_cell(array).unwrap();
         let diffusion: Vec<_> = cell.on(DIFF).copied().collect();
         let mut drawn = 0;
         for poly in cell.on(POLY) {
@@ -45,9 +45,13 @@ fn drawn_gates_are_the_planned_ones() {
 fn ring_surrounds_the_diffusion() {
     let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
     for array in &block.arrays {
-        let cell = layout::array_cell(array);
+        let cell = layout::array_cell(array).unwrap();
         let diffusion = cell.on(DIFF).copied().reduce(|a, b| a.union(&b)).unwrap();
-        let sides: Vec<_> = cell.on(TAP).copied().collect();
+        let inside = |s: &&kunquadsizer::layout::geometry::Rect| s.x0 >= diffusion.x0 && s.x1 <= diffusion.x1 && s.y0 > diffusion.y0 && s.y1 < diffusion.y1;
+        let centre: Vec<_> = cell.on(TAP).filter(inside).copied().collect();
+        assert_eq!(centre.len(), 1, "{}: one tap along the middle", array.name);
+        assert_eq!(centre[0].centre().1, 0.0);
+        let sides: Vec<_> = cell.on(TAP).filter(|s| !inside(s)).copied().collect();
         assert_eq!(sides.len(), 4);
         let below = sides.iter().any(|s| s.y1 < diffusion.y0 && s.x0 < diffusion.x0 && s.x1 > diffusion.x1);
         let above = sides.iter().any(|s| s.y0 > diffusion.y1 && s.x0 < diffusion.x0 && s.x1 > diffusion.x1);
@@ -68,7 +72,7 @@ fn ring_surrounds_the_diffusion() {
 fn a_ground_shield_separates_gate_buses_from_the_others() {
     let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
     for array in &block.arrays {
-        let cell = layout::array_cell(array);
+        let cell = layout::array_cell(array).unwrap();
         let on_diffusion = |net: &str| array.devices.iter().any(|d| d.drain == net || d.source == net);
         let x_of = |net: &str| cell.labels.iter().find(|label| label.text == net).unwrap().x;
         let signal: Vec<&str> = array.ports.iter().map(String::as_str).filter(|p| *p != array.ground).collect();
@@ -77,5 +81,146 @@ fn a_ground_shield_separates_gate_buses_from_the_others() {
         assert!(last_diffusion < first_gate, "{}", array.name);
         let shield = cell.on(MET1).any(|r| r.x0 > last_diffusion && r.x1 < first_gate && r.height() > 10_000);
         assert!(shield, "{}: no shield bus between the gate buses and the others", array.name);
+    }
+}
+
+#[test]
+fn gate_pitch_is_the_kits_minimum() {
+    // licon.1 0.17 um, two licon.11 spaces of 0.055 um, and the gate length
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    for array in &block.arrays {
+        let cell = layout::array_cell(array).unwrap();
+        let diffusion: Vec<_> = cell.on(DIFF).copied().collect();
+        for device in &array.devices {
+            let length = (device.length_um * 1000.0).round() as i64;
+            let mut gates: Vec<_> = cell
+                .on(POLY)
+                .filter(|poly| poly.width() == length && diffusion.iter().any(|d| poly.x0 >= d.x0 && poly.x1 <= d.x1 && poly.y0 < d.y0 && poly.y1 > d.y1))
+                .map(|poly| (poly.y0, poly.x0))
+                .collect();
+            gates.sort();
+            let pitches: Vec<i64> = gates.windows(2).filter(|pair| pair[0].0 == pair[1].0).map(|pair| pair[1].1 - pair[0].1).collect();
+            assert_eq!(pitches.iter().min(), Some(&(170 + 2 * 55 + length)), "{} {}", array.name, device.name);
+        }
+    }
+}
+
+#[test]
+fn ring_contact_rows_are_centred_on_the_tap() {
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    for array in &block.arrays {
+        let cell = layout::array_cell(array).unwrap();
+        let sides: Vec<_> = cell.on(TAP).copied().collect();
+        let mut on_ring = 0;
+        for licon in cell.on(LICON) {
+            let Some(side) = sides.iter().find(|s| s.x0 <= licon.x0 && licon.x1 <= s.x1 && s.y0 <= licon.y0 && licon.y1 <= s.y1) else { continue };
+            on_ring += 1;
+            let (x, y) = licon.centre();
+            let (cx, cy) = side.centre();
+            if side.width() < side.height() {
+                assert_eq!(x, cx, "{}: licon at ({x}, {y}) off the centre of its ring side", array.name);
+            } else {
+                assert_eq!(y, cy, "{}: licon at ({x}, {y}) off the centre of its ring side", array.name);
+            }
+        }
+        assert!(on_ring > 100, "{}: {on_ring} ring contacts", array.name);
+    }
+}
+
+#[test]
+fn matched_buses_are_equally_long() {
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    for array in &block.arrays {
+        let cell = layout::array_cell(array).unwrap();
+        let bus = |net: &str| {
+            let label = cell.labels.iter().find(|label| label.text == net).unwrap();
+            *cell.on(MET1_PIN).find(|r| r.x0 <= label.x && label.x <= r.x1 && r.y0 <= label.y && label.y <= r.y1).unwrap()
+        };
+        for (p, n) in draw::pairs(array) {
+            let (a, b) = (bus(p), bus(n));
+            assert_eq!((a.y0, a.y1, a.width()), (b.y0, b.y1, b.width()), "{}: {p} and {n}", array.name);
+        }
+    }
+}
+
+#[test]
+fn narrow_fingers_are_refused_with_the_device_named() {
+    let mut block = sizing::read(Path::new("tests/cases/small_arrays.json")).unwrap();
+    let least = tiler::narrowest(4);
+    let error = layout::array_cell(&block.arrays[0]).unwrap_err();
+    let needed = format!("at least {} um", least as f64 / 1000.0);
+    assert!(error.contains("quad_array") && error.contains("M1") && error.contains("1 um") && error.contains(&needed), "{error}");
+    for (width, fits) in [(least - 5, false), (least, true)] {
+        for device in &mut block.arrays[0].devices {
+            device.finger_width_um = width as f64 / 1000.0;
+        }
+        assert_eq!(layout::array_cell(&block.arrays[0]).is_ok(), fits, "{width} nm");
+    }
+}
+
+#[test]
+fn diffusion_tracks_fill_the_finger() {
+    // one via1 and the rule minimums on narrow fingers, at least 0.6 um and two via1 on wide ones
+    let narrow = tiler::spread(tiler::narrowest(4), 4).unwrap();
+    assert_eq!(narrow.vias.len(), 1);
+    assert!(narrow.width >= 260);
+    for (finger, least_vias) in [(5000, 2), (10_000, 6)] {
+        let tracks = tiler::spread(finger, 4).unwrap();
+        assert!(tracks.width >= 600 && tracks.vias.len() >= least_vias, "{finger}: {tracks:?}");
+        let gaps: Vec<i64> = tracks.centres.windows(2).map(|pair| pair[1] - pair[0] - tracks.width).collect();
+        assert!(gaps.iter().all(|gap| *gap >= 300), "{finger}: {gaps:?}");
+        let strap = tiler::column(finger).strap;
+        let (first, last) = (tracks.centres[0], tracks.centres[3]);
+        let reach = tracks.vias.iter().max().unwrap() + 75 + 85;
+        assert!(first - reach >= strap.0 && last + reach <= strap.1, "{finger}: vias past the straps");
+    }
+}
+
+#[test]
+fn gate_resistance_against_a_hand_calculation() {
+    // W = 5 um, L = 0.15 um, both ends: 48.2 x 5 / 0.15 / 12 = 133.889 ohm of distributed poly;
+    // each end 48.2 x 0.2 / 0.15 = 64.267 ohm of neck, and twice the unit's contacts
+    // 152 / 6 + 9.3 / 6 + 4.5 / 2 = 29.133 ohm plus 2 squares of met1 (0.25 ohm)
+    let finger = gate::drawn_finger(5.0, 0.15, 2.0 * 580.0);
+    assert_eq!((finger.ends, finger.licons, finger.mcons, finger.vias), (2, 6, 6, 2));
+    assert!((finger.strap_squares - 2.0).abs() < 1e-9);
+    let hand = 133.889 + (64.267 + 2.0 * 29.383) / 2.0;
+    assert!((finger.ohm() - hand).abs() < 0.01, "{} against {hand}", finger.ohm());
+    // one end: 535.556 + 64.267 + 2 x 29.383
+    let one = gate::Finger { ends: 1, ..finger };
+    assert!((one.ohm() - (535.556 + 64.267 + 58.767)).abs() < 0.01, "{}", one.ohm());
+
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    let gm = &block.arrays[1];
+    let figures = gate::array(gm, &tiler::plan(gm).unwrap());
+    let pair = figures.iter().find(|f| f.device == "M5").unwrap();
+    assert_eq!(pair.fingers, 12);
+    assert!((pair.fingers_ohm - pair.finger.ohm() / 12.0).abs() < 1e-9);
+    assert!(pair.total_ohm <= 20.0, "M5 {:.2} ohm", pair.total_ohm);
+    let quad = &block.arrays[0];
+    for figure in gate::array(quad, &tiler::plan(quad).unwrap()) {
+        assert!(figure.total_ohm < 60.0, "{} {:.2} ohm", figure.device, figure.total_ohm);
+    }
+}
+
+#[test]
+fn upper_half_mirrors_the_lower_net_for_net() {
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    for array in &block.arrays {
+        let plan = tiler::plan(array).unwrap();
+        let count = plan.rows.len();
+        for (index, lower) in plan.rows[..count / 2].iter().enumerate() {
+            let upper = &plan.rows[count - 1 - index];
+            let map = |net: &String| plan.mirror.get(net).cloned().unwrap_or_else(|| net.clone());
+            assert_eq!(upper.bottom_nets, lower.bottom_nets.iter().map(map).collect::<Vec<_>>(), "{}", array.name);
+            assert_eq!(upper.diffusion_nets, lower.diffusion_nets.iter().map(map).collect::<Vec<_>>(), "{}", array.name);
+            assert_eq!(upper.y + upper.finger_width, -lower.y, "{}: rows not mirrored about y = 0", array.name);
+        }
+        for (p, n) in draw::pairs(array) {
+            let (to, back) = (plan.mirror.get(p), plan.mirror.get(n));
+            let swapped = to.map(String::as_str) == Some(n) && back.map(String::as_str) == Some(p);
+            let fixed = to.map(String::as_str) == Some(p) && back.map(String::as_str) == Some(n);
+            assert!(swapped || (array.name == "quad_array" && fixed), "{}: {p} {n} {to:?} {back:?}", array.name);
+        }
     }
 }

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use kunquadsizer::circuit::Block;
-use kunquadsizer::layout::tiler::{self, Slot};
+use kunquadsizer::layout::tiler::{self, Side, Slot};
 use kunquadsizer::sizing;
 
 fn with_units(file: &str, units: usize) -> Block {
@@ -18,7 +18,7 @@ fn with_units(file: &str, units: usize) -> Block {
 /// Largest distance in nm of a device centroid from the centre of all gates
 fn worst_drift(block: &Block, array_index: usize) -> (String, f64) {
     let array = &block.arrays[array_index];
-    let gates = tiler::plan(array).gates();
+    let gates = tiler::plan(array).unwrap().gates();
     let bounds = gates.iter().map(|(_, rect)| *rect).reduce(|a, b| a.union(&b)).unwrap();
     let (cx, cy) = bounds.centre();
 
@@ -89,35 +89,36 @@ fn quad_order_follows_the_plan() {
             .join(" ")
     };
     assert_eq!(rows.len(), 2);
-    assert_eq!(names(&rows[0]), "D M1 M2 M2 M1 M3 M4 M4 M3 D");
-    assert_eq!(names(&rows[1]), "D M3 M4 M4 M3 M1 M2 M2 M1 D");
+    assert_eq!(names(&rows[0]), "D M1 M2 M2 M1 M4 M3 M3 M4 D");
+    assert_eq!(names(&rows[1]), "D M4 M3 M3 M4 M1 M2 M2 M1 D");
 }
 
 #[test]
-fn transconductor_rows_put_the_pair_inside_the_tails() {
+fn transconductor_rows_put_the_tails_inside_the_pair() {
     let block = with_units("tests/cases/arrays.json", 6);
-    let plan = tiler::plan(&block.arrays[1]);
+    let plan = tiler::plan(&block.arrays[1]).unwrap();
     let lengths: Vec<i64> = plan.rows.iter().map(|row| row.length).collect();
-    assert_eq!(lengths, [500, 150, 150, 500]);
+    assert_eq!(lengths, [150, 500, 500, 150]);
     assert!(plan.rows.windows(2).all(|pair| pair[0].top() < pair[1].bottom()));
 }
 
 #[test]
 fn units_sharing_a_source_share_diffusion() {
     let block = with_units("tests/cases/arrays.json", 8);
-    let plan = tiler::plan(&block.arrays[0]);
+    let plan = tiler::plan(&block.arrays[0]).unwrap();
     // dummy, A group, B group, dummy
     assert!(plan.rows.iter().all(|row| row.islands.len() == 4));
-    let plan = tiler::plan(&block.arrays[1]);
+    let plan = tiler::plan(&block.arrays[1]).unwrap();
     // tails and their dummies all sit on the ground net
-    assert_eq!(plan.rows[0].islands.len(), 1);
+    assert_eq!(plan.rows[1].islands.len(), 1);
+    assert_eq!(plan.rows[2].islands.len(), 1);
 }
 
 #[test]
 fn quad_island_ends_go_to_both_devices_of_a_pair() {
     let block = with_units("tests/cases/arrays.json", 8);
     let array = &block.arrays[0];
-    let plan = tiler::plan(array);
+    let plan = tiler::plan(array).unwrap();
     for row in &plan.rows {
         let device_islands: Vec<_> = row.islands[1..row.islands.len() - 1].to_vec();
         for (x0, x1) in device_islands {
@@ -142,12 +143,13 @@ fn quad_island_ends_go_to_both_devices_of_a_pair() {
 fn gate_tracks_never_neighbour_source_or_drain_tracks() {
     let block = with_units("tests/cases/arrays.json", 8);
     for array in &block.arrays {
-        let plan = tiler::plan(array);
+        let plan = tiler::plan(array).unwrap();
         let gate_nets: Vec<&str> = array.devices.iter().map(|d| d.gate.as_str()).collect();
         let diffusion_nets: Vec<&str> = array.devices.iter().flat_map(|d| [d.drain.as_str(), d.source.as_str()]).collect();
         let mut tracks: Vec<(i64, &str)> = Vec::new();
         for row in &plan.rows {
-            for (net, local) in row.lower_tracks().into_iter().chain(row.upper_tracks()) {
+            let gate_side = row.gate_tracks(Side::Bottom).into_iter().chain(row.gate_tracks(Side::Top));
+            for (net, local) in gate_side.chain(row.diffusion_tracks()) {
                 tracks.push((row.global_y(local), net));
             }
         }

@@ -1,6 +1,6 @@
 //! Devices and nets of the matched arrays, held once for the netlister and the layout.
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum ArrayKind {
@@ -54,6 +54,15 @@ pub struct Array {
     pub ports: Vec<String>,
     pub ground: String,
     pub devices: Vec<Device>,
+    /// worst-case DC operating states, for the current-density check
+    pub dc_states: Vec<DcState>,
+}
+
+/// Every device's DC drain current in one operating state
+#[derive(Debug, Clone, PartialEq)]
+pub struct DcState {
+    pub name: String,
+    pub currents_ma: BTreeMap<String, f64>,
 }
 
 impl Array {

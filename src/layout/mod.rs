@@ -1,6 +1,7 @@
 //! Layout of the matched arrays: common-centroid order, placement, wiring and rings.
 
 pub mod draw;
+pub mod gate;
 pub mod geometry;
 pub mod tiler;
 
@@ -10,9 +11,9 @@ use crate::circuit::Array;
 
 pub use geometry::Cell;
 
-pub fn array_cell(array: &Array) -> Cell {
-    let plan = tiler::plan(array);
-    draw::array(array, &plan)
+pub fn array_cell(array: &Array) -> Result<Cell, String> {
+    let plan = tiler::plan(array)?;
+    Ok(draw::array(array, &plan))
 }
 
 pub fn write_gds(cell: &Cell, path: &Path) -> Result<(), String> {

@@ -71,6 +71,28 @@ def test_drift_at_the_limit(array, run_check, shift, code, fraction):
         assert any("M2 centroid 0.101 um" in line for line in failures(lines))
 
 
+# The shift and the limit are binary fractions, so that the drift equals the limit exactly in floating point.
+@pytest.mark.parametrize("shift, code, distance", [(0.5, 0, "0.250"), (0.502, 1, "0.251")])
+def test_drift_of_exactly_the_limit_passes(array, run_check, shift, code, distance):
+    builder = array()
+    builder.row("D M1 D")
+    builder.row("D M2 D", shift=shift)
+    builder.row("D M2 D", shift=shift)
+    builder.row("D M1 D")
+    builder.ring()
+    result, lines = run_check(*builder.write(), "--max-fraction", "0.25")
+    assert result == code, lines
+    table = {line.split()[0]: line.split()[1:] for line in lines if re.match(r"M\d+ ", line)}
+    assert table["M1"] == ["4", f"-{distance}", "0.000", distance, distance]
+    assert table["M2"] == ["4", distance, "0.000", distance, distance]
+    if code:
+        assert failures(lines) == [
+            f"centroid FAIL quad_array: {name} centroid {distance} um from the array centre,"
+            f" {distance} of the unit pitch (limit 0.25)"
+            for name in ("M1", "M2")
+        ]
+
+
 @pytest.mark.parametrize(
     "pattern, worse, better", [("D M1 M2 M2 D", "M1", "M2"), ("D M1 M1 M2 D", "M2", "M1")]
 )
@@ -166,6 +188,18 @@ def test_garbled_spice_line_fails(array, run_check, line):
     code, lines = run_check(gds, spice)
     assert code == 1
     assert failures(lines)[0].endswith(f"cannot parse '{line}'")
+
+
+@pytest.mark.parametrize("name", ["XM1_0", "xm1_0"])
+def test_instance_declared_twice_fails(array, run_check, name):
+    gds, spice = quad(array).write()
+    text = spice.read_text()
+    number = text.splitlines().index(".ends quad_array") + 1
+    finger = f"{name} IFP_INT LOP A VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15"
+    spice.write_text(text.replace(".ends", f"{finger}\n.ends"))
+    code, lines = run_check(gds, spice)
+    assert code == 1
+    assert failures(lines) == [f"centroid FAIL quad_array: {spice}:{number}: {name} is declared twice"]
 
 
 # DEVICE ASSIGNMENT
