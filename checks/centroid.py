@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+import spice
+
 # LAYERS
 DRAWING = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -56,22 +58,7 @@ class Gate:
 
 # SPICE
 def read_subcircuit(path, cell):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckFailure(f"cannot read SPICE file {path}: {error}")
-
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise CheckFailure(f"{path}:{number}: continuation line without a statement")
-            statements[-1][1] += " " + line[1:]
-            continue
-        statements.append([number, line])
+    statements = spice.statements(path, CheckFailure, "SPICE file")
 
     devices = {}
     current = None

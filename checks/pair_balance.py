@@ -7,6 +7,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import spice
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
             "a": 1e-18}
 FEMTO = 1e-15
@@ -56,22 +58,7 @@ class Netlist:
 
 
 def read_netlist(path, cell, ground):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckFailure(f"cannot read netlist {path}: {error}")
-
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise CheckFailure(f"{path}:{number}: continuation line without a statement")
-            statements[-1][1] += " " + line[1:]
-            continue
-        statements.append([number, line])
+    statements = spice.statements(path, CheckFailure, "netlist")
 
     netlist = None
     current = None

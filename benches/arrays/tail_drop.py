@@ -10,6 +10,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "checks"))
+import spice  # noqa: E402
+
 CELL = "gm_array"
 PORTS = ("A", "B", "RF_GP", "RF_GN", "SA", "SB", "VTAIL", "VSS")
 GATE = "VTAIL"
@@ -75,22 +78,7 @@ def net_of(node):
 
 def read_subcircuit(path):
     """Ports, devices and resistors of CELL; node names keep their case."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchFailure(f"cannot read netlist {path}: {error}")
-
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise BenchFailure(f"{path}:{number}: continuation line without a statement")
-            statements[-1][1] += " " + line[1:]
-            continue
-        statements.append([number, line])
+    statements = spice.statements(path, BenchFailure, "netlist")
 
     ports, devices, resistors = None, [], []
     current = None

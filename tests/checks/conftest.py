@@ -1,10 +1,14 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 CHECKER = Path(__file__).resolve().parents[2] / "checks" / "centroid.py"
+
+# the checks import their shared SPICE reader from beside them
+sys.path.insert(0, str(CHECKER.parent))
 
 QUAD = {
     "M1": ("IFP_INT", "LOP", "A"),
