@@ -182,13 +182,13 @@ The arrays of step 1 depart from the plan's tiler in four ways, described in the
      - Every track joined its bus through one via1 and every track was 0.3 um wide. A tail row sent 0.8 mA through one via into the VSS strap, 2.8 times the via1 limit, and the 0.3 um VSS strap carried 1.6 mA.
      - high
      - Source and drain buses and the VSS strap are 1 um wide with 2 x 3 via1 on a met2 pad at each track, tracks are 0.45 um wide.
-     - DRC and LVS in ``signoff run``. No current-density check exists in the project or in signoff.
-     - fixed in step 1
+     - DRC and LVS in ``signoff run``. checks/current_density.py since L3.
+     - fixed in step 1, then redrawn for L2 and L3
    * - A2
      - The buses followed the port order, so the LOP bus ran 4.9 um beside IFN_INT (about 0.4 fF, four times the plan's visible level of 0.1 fF) with no counterpart on IFP_INT.
      - medium
-     - Source and drain buses first, then a VSS shield bus, then the gate buses.
-     - The cargo test a_ground_shield_separates_gate_buses_from_the_others.
+     - Source and drain buses first, then a VSS shield bus, then the gate buses. Since L4 a VSS shield also stands between the groups of the source and drain buses.
+     - The cargo test a_ground_shield_separates_gate_buses_from_the_others. checks/pair_balance.py since L4.
      - fixed in step 1
    * - A3
      - The sizing reader refuses an M1 unlike M2 to M4, and a row draws every unit at its first device's width, so the halved-width faults would stop the build or fail LVS instead of the offset row.
@@ -238,3 +238,185 @@ The arrays of step 1 depart from the plan's tiler in four ways, described in the
      - Both are still caught.
      - ``signoff run``, faults.
      - run
+
+Review of the arrays after extraction
+-------------------------------------
+
+A reviewer with no part in the arrays extracted both cells with Magic (coupling capacitance, then wire resistance) and ran the extracted netlists at tt in ngspice, and the product code went through a random draw of 30 mutations (seed 9137), of which 23 were caught and 2 were equivalent. The fixes changed the arrangement of the arrays, which the next table reviews. The figures in the last column come from the ``make check`` recorded in the note "Matched arrays".
+
+.. list-table:: Findings against the arrays after extraction
+   :header-rows: 1
+   :widths: 5 28 7 28 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - L1
+     - Each RF-pair device had 79 ohm of gate resistance (5 um fingers contacted at one end through one poly licon a unit), 1.58 times a 50 ohm source. The kit models nfet_01v8 with rgatemod = 0, so no simulation shows it.
+     - high
+     - Every unit is contacted at both ends through 3 x 2 poly licons a bar, and the RF gate buses are 1 um wide. A function gives each device's gate resistance from the drawn geometry, and ``kunquadsizer gates`` prints it.
+     - The cargo test gate_resistance_against_a_hand_calculation (the formula at W = 5 um, L = 0.15 um against a hand calculation, M5 at 20 ohm or less, the quad under 60 ohm). ``make check-layout`` prints the table.
+     - fixed: M5 18.63 ohm, M6 18.73 ohm, quad 13.69 to 13.79 ohm
+   * - L2
+     - The tail sources sat 4.9 to 9.7 mV above the VSS port in the extraction with wire resistance, so the tail current fell by 7.7 % at a fixed VTAIL. signoff extracted no wire resistance.
+     - high
+     - parasitics = "rc" on both arrays. The tails take the inner rows, their source columns land on two VSS tracks over the diffusion with three to six via1, each VSS track ends on ground straps over both ring sides, and the port sits on the 2 um left strap. The drain and diffusion share that Magic extracts in each column (about 2 mV at 13 uA per um of width) is set by the current density, so the tails are 120 um wide in the test sizing.
+     - benches/arrays/tail_drop.py on the extracted netlist in ``make check-extracted``, with its tests (a drop that is a hand calculation, limits either side, broken runs).
+     - fixed: 1.73 mV at worst, 0.61 mV of it wiring; 2.93 mV with 60 um tails
+   * - L3
+     - One 0.45 um VSS track carried 2.65 mA/um at 1.19 mA (ff, 125 C, with the resistor coefficient), 95 % of the kit's 90 C figure on a corner 35 C hotter.
+     - medium
+     - Source and drain tracks over the diffusion up to 2 um wide with a via1 landing that fills the track, 1 um buses, ground straps of 2 um and 1 um. The sizing file lists each array's worst DC states at 1.284 mA a side (ff, 125 C, low passives, 1.89 V, with the coefficient).
+     - checks/current_density.py on every built array in ``make check-layout``, with its tests (a wire and a via array against hand calculations, cases either side of the limit, the worse of two places and two states in both orders, broken inputs).
+     - fixed: worst via1 at 0.776 of the half figure
+   * - L4
+     - A had 10.39 fF to ground against 6.93 fF on B, IFN_INT 51.6 fF against 48.4 fF on IFP_INT, LON 14.03 fF against 12.83 fF on LOP, RF_GN to VTAIL 1.71 fF against 0.012 fF, and the LON bus was 1.5 um longer than LOP's.
+     - medium
+     - Every track of a flipped row carries its partner net, the buses of a pair span the same height, every signal track runs past all buses, and VSS shields keep each pair's buses between like neighbours and VTAIL away from both RF buses.
+     - checks/pair_balance.py on the extracted netlists in ``make check-extracted``, with its tests (cases either side of each tolerance and the floor, the worse pair in both orders, broken inputs, and the total capacitance of one net against an ngspice AC run). The cargo tests upper_half_mirrors_the_lower_net_for_net and matched_buses_are_equally_long.
+     - fixed: worst pair 0.77 %, worst mirrored coupling 1.96 %
+   * - L5
+     - An LO line on met3 over the quad's IF, A or B tracks adds coupling directly, and the 35 dB row tolerates only about 8 fF of differential LO-to-IF coupling.
+     - low
+     - A met3 keep-out or VSS shield over the IF, A and B tracks in the whole-block layout, with the LO arriving at the bus ends. The differential LO-to-IF coupling of the quad itself is held within 10 aF.
+     - The whole-block layout step. checks/pair_balance.py holds the quad's differential coupling.
+     - planned, step 3; the quad itself at -0.1 aF
+   * - M12
+     - The licon-to-gate term of the column width doubled (gate pitch 0.47 to 0.62 um at the time, quad area up 20 %), and no test failed.
+     - medium
+     - The gate pitch is the kit's minimum, one licon and two licon.11 spaces of 0.055 um plus L (was 0.075 um a space).
+     - The cargo test gate_pitch_is_the_kits_minimum, which fails on the mutant.
+     - fixed
+   * - M17
+     - The duplicate-instance check of checks/centroid.py read the second word of the line, and no test failed.
+     - medium
+     - None in the product, which was right.
+     - The pytest test_instance_declared_twice_fails, which fails on the mutant.
+     - fixed
+   * - M18
+     - The ring's side contact row 25 nm off the tap's centre line passed every test.
+     - low
+     - None in the product.
+     - The cargo test ring_contact_rows_are_centred_on_the_tap, which fails on the mutant.
+     - fixed
+   * - M22
+     - ``<=`` to ``<`` on the largest allowed length passed every test.
+     - low
+     - None in the product.
+     - The cargo tests longest_length_is_read and length_past_the_longest_is_refused, which fail on the mutant.
+     - fixed
+   * - M30
+     - ``>`` to ``>=`` on the centroid limit passed every test.
+     - low
+     - None in the product.
+     - The pytest test_drift_of_exactly_the_limit_passes, at a drift that equals the limit exactly in floating point, which fails on the mutant.
+     - fixed
+
+Review of the array architecture
+--------------------------------
+
+The fixes of L1 to L4 changed the architecture of the arrays: gates contacted at both ends, source and drain tracks over the diffusion, the tails in the inner rows and the mirrored nets. The proposal was given to a fresh reviewer with no part in it, who hunted failing cases by reading and hand calculation and ran Magic extractions, ngspice, KLayout with its front-end rules switched on and Magic's full DRC on copies of the work as it was being written. Every finding was applied, or answered below, before the change was committed.
+
+.. list-table:: Findings against the array architecture
+   :header-rows: 1
+   :widths: 5 30 7 30 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - P1
+     - Every strap had two via1 whatever its current. At 2 units a device a drain column carries 0.642 mA at 1.284 mA a side, 0.32 mA a cut and 2.29 mA/um in the 0.28 um strap.
+     - high
+     - A landing holds as many via1 as its track (three on 5 um fingers). A device needs more than I / 0.39 mA units at its worst current, which the note "Matched arrays" states for the sizer.
+     - checks/current_density.py on every sizing in ``make check-layout``. The cargo test diffusion_tracks_fill_the_finger.
+     - fixed
+   * - P2
+     - With the pair in the outer rows, a 0.3 um RF gate bus adds about 4 ohm from its centre label, so M5 came to about 21 ohm. Magic's extraction lumps half of each finger into the gate node and cannot judge L1.
+     - medium
+     - RF and LO gate buses 1 um wide, and the gate resistance counts the tracks and the bus. L1 is computed from the geometry.
+     - The cargo test gate_resistance_against_a_hand_calculation.
+     - fixed
+   * - P3
+     - With the tails inner, Magic's full rules found LU.2 (N-diff more than 15 um from a P-tap) in gm_array at 8 and 10 units a device.
+     - medium
+     - A substrate tap along the middle of each array, between the inner rows, landing on their outer VSS tracks.
+     - DRC in ``signoff run``. Magic's full rules on gm_array at 10 units and quad_array at 12 units found no error.
+     - fixed
+   * - P4
+     - With each track ending at its own bus, the B, SB and IFN_INT tracks ran up to 4.2 um further than their partners: A against B to ground 7.5 %, SA against SB 6.6 %.
+     - medium
+     - Every signal track runs past all buses.
+     - checks/pair_balance.py in ``make check-extracted``.
+     - fixed
+   * - P5
+     - The proposal named neither a VSS drop nor the current it was taken at, and a hand calculation gave 3.3 to 3.9 mV at 1.284 mA.
+     - medium
+     - The target is held at 0.8 mA a tail and tt, the current of the finding. The port moved to a 2 um left strap, the tail VSS tracks widened to 2 um and the tails to 120 um.
+     - benches/arrays/tail_drop.py in ``make check-extracted``.
+     - fixed at 0.8 mA; 1.6 times higher at 1.284 mA
+   * - P6
+     - Dummy straps run out to the VSS shield would short VTAIL to VSS in a tail row below L = 0.325 um.
+     - medium
+     - Dummies land on the VSS tracks over the diffusion wherever the row has them, and run out to their gate pads only in quad and pair rows, where they have islands of their own.
+     - LVS in ``signoff run``. The reviewer's runs at tail L = 0.15 and 0.3 um.
+     - fixed
+   * - P7
+     - A minimum finger width near 3 um would stop the planned halved-width fault (M1 at 2.5 um), and the message did not name the width.
+     - medium
+     - Narrow fingers fall back to the rule minimums with one via1 a landing, down to 1.69 um, and the message names the width needed.
+     - The cargo test narrow_fingers_are_refused_with_the_device_named, just below and at the limit.
+     - fixed; drawing M1 at its own width stays open as A3
+   * - P8
+     - At W = 100 um a 0.28 um strap carries its column current over up to 87.5 um, about 4.2 mV.
+     - low
+     - None in this step. RF fingers stay near 5 um, and a repeated track group every 5 to 10 um of finger is the fix if the sizer needs such fingers.
+     - None.
+     - open
+   * - P9
+     - Gate tracks on both sides put LOP beside LON and RF_GP beside RF_GN twice a row: C(LOP, LON) rose from 9.95 to about 25 fF, and RF_GP's total from 24.7 to about 52 fF, worth 0.15 to 0.5 dB of RF gain and LO swing against the 1 pF coupling capacitors.
+     - low to medium
+     - None in this step. The sizer of step 2 counts the wiring capacitance in the LO-port load and the RF divider. A VSS track between the two gate tracks of each side is the fix if it costs too much.
+     - The sizer's gain and switching-efficiency figures, step 2.
+     - open, step 2
+   * - P10
+     - npc sat exactly 0.09 um from the gate (npc.4), and neither of signoff's decks checks npc.
+     - low
+     - The first poly licon sits 0.2 um from the diffusion, so npc keeps 0.1 um from the gate.
+     - None that runs the front-end rules. The constant and its reason are in the process module.
+     - fixed in the drawing, unchecked
+   * - P11
+     - A bar spanning only the two fingers is 0.58 um wide and leaves 0.035 um of poly around a 2 x 2 licon array.
+     - low
+     - The bar reaches 0.05 um past the licons (0.61 um wide), 0.25 um from the next bar.
+     - DRC in ``signoff run``.
+     - fixed
+   * - P12
+     - The exact mirror held at HEAD only for some unit counts (quad 2, 8 and 16 units).
+     - low
+     - Each lower row is a half-row and the same half reversed with every device swapped for its partner.
+     - The cargo test upper_half_mirrors_the_lower_net_for_net; quad_centroids_at_the_centre and transconductor_centroids_at_the_centre over several unit counts.
+     - fixed
+   * - P13
+     - The single-ended difference C(LOP, IFP_INT) - C(LON, IFP_INT) is a common-mode term (0.05 fF), not the LO-to-IF feedthrough.
+     - low
+     - checks/pair_balance.py holds the differential sum within 10 aF.
+     - Its tests test_feedthrough_at_the_limit, test_feedthrough_of_either_sign_fails and test_common_coupling_is_no_feedthrough.
+     - fixed: -0.1 aF
+   * - P14
+     - 2.568 mA reaches the VSS label, 1.71 mA/um on a 1.5 um strap fed from one end.
+     - low
+     - The strap under the port is 2 um wide.
+     - checks/current_density.py, with the current leaving under the port label.
+     - fixed
+   * - P15
+     - The quad meets its 60 ohm target with gates contacted at one end through 2 x 2 licons (40.6 ohm), which would keep its earlier track plan.
+     - low
+     - None. One unit for every array keeps the near and far gate straps of each net balanced in every row, and lowers the LO gate resistance. The area it costs is stated in the note "Matched arrays".
+     - None.
+     - accepted

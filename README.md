@@ -2,26 +2,36 @@
 
 kunquadsizer sizes a double-balanced Gilbert-cell downconversion mixer for a 915 MHz low-IF receiver on sky130 and compiles its matched device arrays into SPICE and GDS with its own netlister and tiler. The mixer runs from 1.8 V and is self-biased. Its switching quad (M1 to M4) and its transconductor pair (M5, M6) with the two tails (M7, M8) are drawn as common-centroid arrays, with a dummy unit at both ends of every row and a p+ substrate ring on VSS around each array.
 
-The tool is one Rust crate with a library and a command-line program. It reads a sizing file that lists every matched device with its unit finger width, length, number of units and nets, and writes one view a stage:
+The tool is one Rust crate with a library and a command-line program. It reads a sizing file that lists every matched device with its unit finger width, length, number of units and nets, and each array's worst DC states, and writes one view a stage:
 
 | Command | Output |
 |---|---|
 | `kunquadsizer netlist SIZING --out build/spice` | a SPICE subcircuit of each array, one instance a gate finger |
 | `kunquadsizer layout SIZING --out build/gds` | a GDS of each array, with every port labelled on met1 |
+| `kunquadsizer gates SIZING` | the gate resistance of every device, from the drawn geometry |
 
-Until the sizer exists, the sizing file is the test input `tests/cases/arrays.json`. The order of the units, the wiring and the ring are described in `doc/arrays.md`.
+Until the sizer exists, the sizing file is the test input `tests/cases/arrays.json`. The order of the units, the wiring, the ring and the figures of the last run are described in `doc/arrays.md`.
 
 ## Building and checking
 
 On a fresh machine of the project's kind, two commands do all the set-up:
 
     make          # builds the SPICE and GDS views of every array into build/
-    make check    # runs the tests and the centroid checker, then signs off
+    make check    # runs the tests and the layout checks, signs off, then checks the extracted arrays
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make check`. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
+`.ci/run` installs the Python packages of `requirements.txt` (KLayout, NumPy, SciPy and pytest) and calls `make check`. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine. `make check` runs `signoff run signoff/gilbert_mixer.toml`, which runs DRC, LVS and extraction on each array, compares the locked specification, plants the faults of `tests/faults/` in a copy of the project, and judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which `make check` prints before the run.
 
-Our own checks sit beside it. `checks/centroid.py` reads each array's GDS and SPICE and fails when a device's centroid strays from the array centre, when a row lacks a dummy at one of its ends, or when the substrate ring is open. `make check-layout` runs it on every built array.
+Our own checks sit beside it, and `make check` runs them all:
+
+| Check | Target | Fails when |
+|---|---|---|
+| `checks/centroid.py` | `make check-layout` | a device's centroid strays from the array centre, a row lacks a dummy at one of its ends, or the substrate ring is open |
+| `checks/current_density.py` | `make check-layout` | a met1 or met2 path, via1 or mcon carries more than half of the kit's 90 C figure at the worst DC state of the sizing file |
+| `checks/pair_balance.py` | `make check-extracted` | the ground or total capacitance of a matched pair differs by more than 2 %, a mirrored coupling by more than 5 % and 0.05 fF, or the quad's differential LO-to-IF coupling exceeds 10 aF |
+| `benches/arrays/tail_drop.py` | `make check-extracted` | a tail finger's source sits more than 2 mV above the VSS port at 0.8 mA a tail |
+
+The last two read the netlists with wire resistance that the sign-off run extracts into `build/signoff/gilbert_mixer/netlists/`.

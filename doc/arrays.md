@@ -10,50 +10,93 @@ The mixer's matched transistors are drawn as two arrays, each a cell of its own 
 | quad_array | M4 | IFP_INT | LON | B | 8 | 5 / 0.15 |
 | gm_array | M5 | A | RF_GP | SA | 6 | 5 / 0.15 |
 | gm_array | M6 | B | RF_GN | SB | 6 | 5 / 0.15 |
-| gm_array | M7 | SA | VTAIL | VSS | 6 | 5 / 0.5 |
-| gm_array | M8 | SB | VTAIL | VSS | 6 | 5 / 0.5 |
+| gm_array | M7 | SA | VTAIL | VSS | 6 | 10 / 0.5 |
+| gm_array | M8 | SB | VTAIL | VSS | 6 | 10 / 0.5 |
 
-The sizes are those of the test input tests/cases/arrays.json, which the sizer will replace. Each quad device has 12 um2 of gate. The ports are, in order, IFP_INT IFN_INT LOP LON A B VSS for quad_array and A B RF_GP RF_GN SA SB VTAIL VSS for gm_array. Every bulk is VSS, the substrate.
+The sizes are those of the test input tests/cases/arrays.json, which the sizer will replace. Each quad device has 12 um2 of gate. The tails are 120 um wide, twice the first sizing, so that they run at 6.7 uA per um of width and the VSS drop under them stays below 2 mV (see the figures below). The ports are, in order, IFP_INT IFN_INT LOP LON A B VSS for quad_array and A B RF_GP RF_GN SA SB VTAIL VSS for gm_array. Every bulk is VSS, the substrate.
+
+The sizing file also lists, for each array, the DC states that set the current density: the LO held high, held low and balanced for the quad, and the balanced pair for gm_array. Each gives every device's drain current at the worst corner, 1.284 mA a side (ff, 125 C, low passives, 1.89 V with the resistor coefficient, from the bare-branch ratio of 1.605 over 0.8 mA at tt in the note "Resistor temperature coefficient on bare branches"). With the LO held, one device of each switching pair carries the whole side current.
 
 ## Order of the units
 
-The rows come in mirrored pairs. The upper half of an array repeats the lower half in reverse order and is drawn upside down, so every device has its centroid on the array centre for any even unit count, and each row holds half of every device's units.
+The rows come in mirrored pairs. Each lower row is a dummy, a half-row built from the array's pattern, the same half reversed with every device swapped for its partner, and a dummy. The partners are M1 and M4, M2 and M3, M5 and M6, and M7 and M8. The upper half of the array repeats the lower rows in reverse order and is drawn upside down. The upper half is thus the mirror image of the lower half with the partners exchanged, for any even unit count, and every device has its centroid on the array centre.
 
 | Cell | Rows from bottom to top |
 |---|---|
 | quad_array | D M1 M2 M2 M1 M2 M1 M1 M2 M3 M4 M4 M3 M4 M3 M3 M4 D |
 | | D M4 M3 M3 M4 M3 M4 M4 M3 M2 M1 M1 M2 M1 M2 M2 M1 D (flipped) |
-| gm_array | D M7 M8 M8 M7 M7 M8 D (L = 0.5 um) |
-| | D M5 M6 M6 M5 M5 M6 D |
+| gm_array | D M5 M6 M6 M5 M5 M6 D |
+| | D M7 M8 M8 M7 M7 M8 D (W = 10 um, L = 0.5 um) |
+| | D M8 M7 M7 M8 M8 M7 D (flipped, W = 10 um, L = 0.5 um) |
 | | D M6 M5 M5 M6 M6 M5 D (flipped) |
-| | D M8 M7 M7 M8 M8 M7 D (flipped, L = 0.5 um) |
 
-D is a dummy unit with its gate, drain and sources on VSS, so LVS drops it. Each half-row of the quad follows M1 M2 M2 M1 M2 M1 M1 M2, so the two units next to the trench at the ends of an island belong to the two devices of one switching pair, and a threshold shift from the trench falls on both alike. In gm_array the tails take the outer rows and the pair the inner rows, which puts both common-centroid pairs on one centre. A new diffusion island starts wherever the source net changes, 0.42 um from the last one. The quad thus has four islands a row (dummy, the A half, the B half, dummy), while the tail rows with their dummies share a single island on VSS.
+D is a dummy unit with its gate, drain and sources on VSS, so LVS drops it. At 8 units each half-row of the quad follows M1 M2 M2 M1 M2 M1 M1 M2, so the two units next to the trench at the ends of an island belong to the two devices of one switching pair. The tails take the inner rows of gm_array, next to the VSS port and the centre tap. A new diffusion island starts wherever the source net changes, 0.42 um from the last one.
+
+## Unit and gate contacts
+
+The gate pitch is the kit's minimum, one licon (0.17 um) and two licon-to-gate spaces (0.055 um) plus L, which is 0.43 um at L = 0.15 um. Every source and drain column carries a full column of licons, li1, mcons and a 0.28 um met1 strap, which stays within the diffusion.
+
+Each unit is contacted at both ends of its fingers. A poly bar 0.075 um from the diffusion joins the two gates at each end and holds 3 x 2 poly licons from 0.2 um outwards, under an li1 pad with 3 x 2 mcons and a met1 pad. The first licon sits 0.2 um from the diffusion, not at the 0.19 um of licon.14, so that npc stays 0.1 um from the gate (npc.4 asks 0.09 um), because neither of signoff's decks checks npc. A 0.58 um met1 strap runs from each pad outwards to the gate net's met2 track on that side and lands on it through two via1.
+
+`kunquadsizer gates SIZING` prints each device's gate resistance from the drawn geometry. A finger contacted at both ends counts Rsh W / 12L of distributed poly, and half of each end's network: the poly from the diffusion edge to the first licon at the finger's length, and twice the unit's share of licons, mcons, via1 and met1 strap. The device's fingers are in parallel, and its met2 gate tracks and the met1 gate bus from the port label are added with each segment weighted by the square of the share of the gate current that it carries. The sheet and contact figures are those of the Magic tech file (poly 48.2 ohm/sq, poly licon 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, met1 and met2 0.125 ohm/sq). The model takes the whole neck at the finger's length, so it overstates the contact share a little. Magic's extraction cannot stand in for it, because the kit models nfet_01v8 with rgatemod = 0 and Magic stops at the gate edge.
 
 ## Wiring
 
-The two gates of a unit are joined by a poly bar below the diffusion, with one poly contact under the drain. Every source and drain column carries a full column of licon and mcon and a met1 strap. The straps run away from the diffusion to horizontal met2 tracks 0.45 um wide, with the gate tracks on the bar's side and the source and drain tracks on the other side. Each strap ends on a via1 at its own net's track. VSS tracks separate the groups of tracks, from the diffusion outwards:
+The source and drain nets of a row run as horizontal met2 tracks over the diffusion, spread evenly over the straps and as wide as 2 um, and every strap lands on its own net's track through as many via1 as the track holds (three on the 0.91 um tracks of a 5 um finger, six on the 2 um tracks of the tails). From the bottom edge of the diffusion up, a lower row holds its source nets at both edges and its drains between them:
 
-| Side | Tracks |
-|---|---|
-| gate | VSS, the gate nets, VSS |
-| source and drain | VSS, the drain nets, VSS, the source nets other than VSS |
+| Row | Tracks over the diffusion | Gate tracks, bottom side outwards | Gate tracks, top side outwards |
+|---|---|---|---|
+| quad | A, IFP_INT, IFN_INT, B | VSS, LOP, LON, VSS | VSS, LON, LOP, VSS |
+| pair | SA, A, B, SB | VSS, RF_GP, RF_GN, VSS | VSS, RF_GN, RF_GP, VSS |
+| tail | VSS, SA, SB, VSS | VSS, VTAIL, VSS | VSS, VTAIL, VSS |
 
-No gate track thus lies beside a source or drain track, in a row or between rows. The rows that face each other across the middle of the quad meet with their B tracks, and the tail and pair rows of gm_array meet with VSS tracks.
+Every track of a flipped row carries its partner net, so the upper half is the lower half's mirror image net for net. No gate track lies beside a source or drain track, because the first gate track on each side is VSS and the source and drain tracks stay over the diffusion. The tails' source columns land on both VSS tracks.
 
-To the right of the rows, vertical met1 buses join the tracks of each net in every row and carry the port labels and pins. The source and drain buses come first, 1 um wide with 2 x 3 via1 on a met2 pad at each track, because they carry the DC current. A VSS shield bus follows, then the gate buses (LOP and LON, or RF_GP, RF_GN and VTAIL), 0.3 um wide with one via1 at each track, so that no LO or RF bus runs beside an IF, A, B or tail net. The VSS tracks end on a 1 um met1 strap over the right side of the ring, which is contacted down to the ring's li1 and tap and carries the VSS label.
+To the right of the rows, vertical met1 buses join the tracks of each net and carry the port labels and pins. From the rows outwards they are VSS, A, VSS, IFP_INT, IFN_INT, VSS, B, VSS, LOP, LON in quad_array and VSS, SA, VSS, A, B, VSS, SB, VSS, RF_GP, RF_GN, VSS, VTAIL in gm_array. The VSS shields keep the two buses of every pair between like neighbours and VTAIL away from both RF buses. Source, drain, LO and RF buses are 1 um wide with 2 x 3 via1 on a met2 pad at each track, the VSS shields and VTAIL 0.3 um with one via1. The buses of a pair span the same height, and every signal track runs past all buses to the last one, so that the two nets of a pair cross the same buses.
 
-The ring is 0.41 um of tap under psdm, 0.7 um clear of the wiring, with licon and li1 all the way round. nsdm covers the diffusion of every row with a 0.125 um margin. Only li1, met1 and met2 are used, so met3 and above stay free for the block's LO lines and shields.
+The ring is 0.41 um of tap under psdm with licon and li1 all the way round. A met1 strap lies over the left and the right side of it, 2 um wide on the left, where the VSS port is labelled, and 1 um on the right, and every VSS track ends on both with 2 x 3 via1. A substrate tap along the middle of each array, between the two inner rows, lands on their outer VSS tracks every 2.5 um and keeps every diffusion within the 15 um latch-up distance (LU.2) of a tap, however long the rows. nsdm covers each row's diffusion with a 0.125 um margin. Only li1, met1 and met2 are used, so met3 and above stay free for the block's LO lines and shields.
+
+## Limits of the tiler
+
+A finger must be wide enough for its row's tracks over the diffusion. Four tracks of at least 0.6 um with two via1 each need 3.75 um fingers. Narrower fingers fall back to the rule minimums with one via1 a landing, down to 1.69 um, and the layout stage refuses anything narrower, naming the device and the width needed. The fall-back leaves the current density to checks/current_density.py. A drain column carries a unit's whole current, so a 0.28 um strap holds 0.39 mA at half of the kit's 90 C figure, and a device needs more than I / 0.39 mA units at its worst current (four units a device at 1.284 mA). Very wide fingers keep one track group, so a 0.28 um strap carries its column current over most of the finger, about 4 mV at 100 um by a hand estimate.
 
 ## Checks and figures
 
-`make check-layout` runs checks/centroid.py on both arrays. It extracts the gates from the GDS, names each one by its gate and diffusion nets against the SPICE subcircuit, and fails when a device's centroid lies more than 0.1 unit pitch from the centre of all gates, when a row does not start and end with a dummy, or when no closed tap ring on VSS surrounds the gates.
+| Check | Command | Holds |
+|---|---|---|
+| Centroid, dummies, ring | checks/centroid.py, in `make check-layout` | each device centroid within 0.1 unit pitch of the centre of all gates, a dummy at both ends of every row, a closed tap ring on VSS |
+| Current density | checks/current_density.py, in `make check-layout` | every met1 and met2 cell, via1 and mcon at its worst DC state at no more than half of the kit's 90 C figure from the technology LEF; li1 and licon have no kit figure and are printed, not judged |
+| Pair balance | checks/pair_balance.py, in `make check-extracted` | ground and total capacitance of each pair within 2 %, each mirrored coupling within 5 % or 0.05 fF, and the quad's differential LO-to-IF coupling [C(LOP, IFP_INT) - C(LON, IFP_INT)] - [C(LOP, IFN_INT) - C(LON, IFN_INT)] within 10 aF |
+| VSS drop | benches/arrays/tail_drop.py, in `make check-extracted` | every tail finger's source within 2 mV of the VSS port at 0.8 mA a tail and tt, on the extracted netlist with wire resistance |
 
-The figures below come from `signoff run signoff/gilbert_mixer.toml -v`, started by `make check` on the sizing tests/cases/arrays.json, on a machine with 8 cores.
+The current-density check solves the DC network of each net on a grid of the drawn metal, with each finger's current entering at its drain licons and leaving at its source licons, and the port current leaving under the port label. The VSS drop run sets VTAIL on the schematic for 0.8 mA a tail, applies it to the extracted netlist, and splits each finger's drop at the first node that the currents of two fingers share, into the contact and diffusion share that Magic extracts in each column and the wiring.
 
-| Cell | Area (um2) | Wiring (fF) | Devices matched by LVS | Centroid drift |
+The figures below come from one `make check` on the sizing tests/cases/arrays.json, on a machine with 8 cores, with signoff extracting wire resistance (parasitics = "rc").
+
+| Cell | Area (um2) | Wiring (fF) | Devices matched by LVS | Centroid drift | Worst current-density ratio |
+|---|---|---|---|---|---|
+| quad_array | 971.19 | 227.47 | 64 | 0.000 of the unit pitch | 0.774 (via1 at a B bus joint, LO held low) |
+| gm_array | 1878.1 | 327.54 | 48 | 0.000 of the unit pitch | 0.776 (via1 at an A bus joint) |
+
+| Device | Fingers | Finger (ohm) | Fingers in parallel (ohm) | Tracks (ohm) | Bus (ohm) | Gate resistance (ohm) |
+|---|---|---|---|---|---|---|
+| M1, M3 | 16 | 195.5 | 12.22 | 1.22 | 0.25 | 13.69 |
+| M2, M4 | 16 | 195.5 | 12.22 | 1.32 | 0.25 | 13.79 |
+| M5 | 12 | 195.5 | 16.29 | 1.05 | 1.29 | 18.63 |
+| M6 | 12 | 195.5 | 16.29 | 1.14 | 1.29 | 18.73 |
+| M7, M8 | 12 | 119.3 | 9.95 | 1.25 | 0.99 | 12.18 |
+
+| Pair | Ground (fF) | Ground imbalance | Total (fF) | Total imbalance |
 |---|---|---|---|---|
-| quad_array | 874.89 | 160.31 | 64 | 0.000 of the unit pitch (0.94 um) |
-| gm_array | 1275.6 | 155.49 | 48 | 0.000 of the unit pitch (1.64 um) |
+| IFP_INT / IFN_INT | 4.507 / 4.486 | 0.47 % | 57.258 / 57.203 | 0.10 % |
+| LOP / LON | 29.244 / 29.020 | 0.77 % | 69.287 / 68.878 | 0.59 % |
+| A / B (quad) | 9.869 / 9.843 | 0.26 % | 57.688 / 57.664 | 0.04 % |
+| A / B (gm) | 11.653 / 11.644 | 0.07 % | 44.612 / 44.604 | 0.02 % |
+| RF_GP / RF_GN | 27.649 / 27.693 | 0.16 % | 52.216 / 52.258 | 0.08 % |
+| SA / SB | 44.406 / 44.336 | 0.16 % | 88.974 / 88.907 | 0.08 % |
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `signoff run signoff/gilbert_mixer.toml` took 10 s of wall time (22 s of CPU time), and `make check` from a built tree took 12 s. The two arrays take 2150 um2 against the plan's estimate of 1200 um2, because of the VSS separator tracks, the 1 um buses and the ring margin. The plan's block estimate of 15900 um2 thus becomes about 16850 um2, still under the 20000 um2 row.
+The worst mirrored coupling is C(B, LOP) against C(A, LON) in quad_array, 2.435 against 2.387 fF (1.96 %), and C(RF_GN, VSS) against C(RF_GP, VSS) in gm_array (0.16 %). The quad's differential LO-to-IF coupling is -0.1 aF. LOP couples about 0.05 fF more than LON to every source and drain net alike, which reaches no IF difference.
+
+Under the tails, VTAIL is 0.7759 V for 0.8 mA a tail on the schematic, and the extracted tails then carry 0.7826 mA (2.18 % less). Their sources sit 0.98 to 1.73 mV above the VSS port (1.60 mV on average), of which 0.98 mV on average is the contact and diffusion share of the column and 0.61 mV the wiring. The column share goes with the current per um of width. The same run of benches/arrays/tail_drop.py on a copy of the sizing with the first 60 um tails (5 um fingers) gave 2.66 mV on average and 2.93 mV at worst, 1.96 mV of it in the columns, and 2.66 % less tail current. The hot corner's 1.284 mA raises every drop by 1.6 times. A bias reference drawn as the same unit at the same current density carries the same column share.
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 64 s of wall time from a built tree. The two arrays take 2849 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17550 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
