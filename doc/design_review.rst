@@ -265,7 +265,7 @@ A reviewer with no part in the arrays extracted both cells with Magic (coupling 
      - high
      - parasitics = "rc" on both arrays. The tails take the inner rows, their source columns land on two VSS tracks over the diffusion with three to six via1, each VSS track ends on ground straps over both ring sides, and the port sits on the 2 um left strap. The drain and diffusion share that Magic extracts in each column (about 2 mV at 13 uA per um of width) is set by the current density, so the tails are 120 um wide in the test sizing.
      - benches/arrays/tail_drop.py on the extracted netlist in ``make check-extracted``, with its tests (a drop that is a hand calculation, limits either side, broken runs).
-     - fixed: 1.73 mV at worst, 0.61 mV of it wiring; 2.93 mV with 60 um tails
+     - fixed: 1.72 mV at worst, 0.60 mV of it wiring on average; 2.91 mV with 60 um tails
    * - L3
      - One 0.45 um VSS track carried 2.65 mA/um at 1.19 mA (ff, 125 C, with the resistor coefficient), 95 % of the kit's 90 C figure on a corner 35 C hotter.
      - medium

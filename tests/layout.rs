@@ -1,7 +1,8 @@
 use std::path::Path;
 
 use kunquadsizer::layout::{self, draw, gate, tiler};
-use kunquadsizer::process::sky130::{DIFF, LICON, MET1, MET1_LABEL, MET1_PIN, POLY, TAP};
+use kunquadsizer::layout::geometry::Rect;
+use kunquadsizer::process::sky130::{DIFF, LICON, MET1, MET1_LABEL, MET1_PIN, NPC, POLY, TAP};
 use kunquadsizer::sizing;
 
 #[test]
@@ -222,5 +223,40 @@ fn upper_half_mirrors_the_lower_net_for_net() {
             let fixed = to.map(String::as_str) == Some(p) && back.map(String::as_str) == Some(n);
             assert!(swapped || (array.name == "quad_array" && fixed), "{}: {p} {n} {to:?} {back:?}", array.name);
         }
+    }
+}
+
+#[test]
+fn npc_keeps_its_distances_to_gates_and_poly_contacts() {
+    // npc.4: 0.09 um to a gate; licon.15: 0.1 um around a poly licon. Neither of signoff's decks checks npc.
+    let spacing = |a: &Rect, b: &Rect| {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
+        (dx * dx + dy * dy).sqrt()
+    };
+    let block = sizing::read(Path::new("tests/cases/arrays.json")).unwrap();
+    for array in &block.arrays {
+        let cell = layout::array_cell(array).unwrap();
+        let diffusion: Vec<Rect> = cell.on(DIFF).copied().collect();
+        let poly: Vec<Rect> = cell.on(POLY).copied().collect();
+        let npc: Vec<Rect> = cell.on(NPC).copied().collect();
+        let gates: Vec<Rect> = poly
+            .iter()
+            .flat_map(|p| diffusion.iter().map(move |d| Rect::new(p.x0.max(d.x0), p.y0.max(d.y0), p.x1.min(d.x1), p.y1.min(d.y1))))
+            .filter(|r| r.width() > 0 && r.height() > 0 && r.x0 < r.x1)
+            .filter(|r| diffusion.iter().any(|d| r.x0 >= d.x0 && r.x1 <= d.x1 && r.y0 >= d.y0 && r.y1 <= d.y1))
+            .collect();
+        assert!(!gates.is_empty() && !npc.is_empty());
+        let closest = npc.iter().flat_map(|n| gates.iter().map(move |g| spacing(n, g))).fold(f64::INFINITY, f64::min);
+        assert!(closest >= 90.0, "{}: npc {closest} nm from a gate", array.name);
+        let on_poly = cell.on(LICON).filter(|l| poly.iter().any(|p| l.x0 >= p.x0 && l.x1 <= p.x1 && l.y0 >= p.y0 && l.y1 <= p.y1));
+        let mut contacts = 0;
+        for licon in on_poly {
+            contacts += 1;
+            let enclosed = npc.iter().any(|n| n.x0 <= licon.x0 - 100 && n.y0 <= licon.y0 - 100 && n.x1 >= licon.x1 + 100 && n.y1 >= licon.y1 + 100);
+            assert!(enclosed, "{}: poly licon at ({}, {}) has under 0.1 um of npc", array.name, licon.x0, licon.y0);
+        }
+        let units: usize = array.devices.iter().map(|d| d.units).sum::<usize>() + 4 * tiler::plan(array).unwrap().rows.len() / 2;
+        assert_eq!(contacts, 2 * 6 * units, "{}: six poly licons a bar, two bars a unit", array.name);
     }
 }

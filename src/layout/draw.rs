@@ -123,8 +123,9 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     let rows_left = plan.rows.iter().map(Row::left).min().unwrap_or(0);
     let Buses { x: bus_x, end: buses_end } = buses(array, plan);
     let bus_width = |net: &str| bus_width(array, net);
-    // the wide ground straps over the ring reach inwards past the ring margin
-    let strap_reach = GROUND_STRAP_WIDTH / 2 - RING_TAP_WIDTH / 2 + 300;
+    // the wide ground strap over the left side of the ring reaches inwards past the ring margin,
+    // so the rows start 0.5 um beyond it
+    let strap_reach = (GROUND_STRAP_WIDTH / 2 - RING_TAP_WIDTH / 2 - RING_MARGIN).max(0) + 300;
     let content = Rect::new(
         rows_left - 200 - strap_reach,
         plan.rows.first().map(Row::bottom).unwrap_or(0),
@@ -134,15 +135,8 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     let inner = content.grow(RING_MARGIN);
     let left_strap_x = inner.x0 - RING_TAP_WIDTH / 2;
     let right_strap_x = inner.x1 + RING_TAP_WIDTH / 2;
-    let signal_bus = |net: &str| bus_x.iter().find(|(n, _)| n == net).map(|(_, x)| *x);
     // every signal track runs past all buses, so that the two nets of a pair cross the same ones
-    let track_end = |net: &str| match net == ground {
-        true => right_strap_x,
-        false => {
-            signal_bus(net).expect("every signal net has a bus");
-            buses_end
-        }
-    };
+    let track_end = |net: &str| if net == ground { right_strap_x } else { buses_end };
     let track_start = |net: &str| if net == ground { left_strap_x } else { rows_left - 200 };
 
     // ROWS
@@ -172,11 +166,7 @@ pub fn array(array: &Array, plan: &Plan) -> Cell {
     };
     for (net, x) in &bus_x {
         let (net, x) = (net.as_str(), *x);
-        let partner = pairs(array).into_iter().find_map(|(p, n)| match net {
-            _ if net == p => Some(n),
-            _ if net == n => Some(p),
-            _ => None,
-        });
+        let partner = pairs(array).into_iter().find_map(|(p, n)| if net == p { Some(n) } else if net == n { Some(p) } else { None });
         let partner = partner.unwrap_or(net);
         let Some((low, high)) = extent(net) else { continue };
         let (low, high) = match extent(partner) {

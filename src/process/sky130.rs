@@ -51,8 +51,6 @@ pub const POLY_ENCLOSE_LICON: i64 = 50;
 pub const POLY_ENCLOSE_LICON_END: i64 = 80;
 /// licon.15: npc around a poly licon
 pub const NPC_ENCLOSE_LICON: i64 = 100;
-/// npc.4: npc to gate
-pub const NPC_TO_GATE: i64 = 90;
 /// nsd.5a and psd.5a: implant around diff and tap
 pub const IMPLANT_ENCLOSE: i64 = 125;
 /// licon.7: tap around licon
@@ -68,8 +66,6 @@ pub const POLY_BAR_TO_DIFF: i64 = 75;
 /// licon.14: poly licon to diff is 0.19 um; 0.2 um keeps npc 0.1 um from the gate (npc.4 is 0.09 um),
 /// which signoff's decks do not check
 pub const POLY_LICON_TO_DIFF: i64 = 200;
-/// poly.2: poly to poly
-pub const POLY_SPACE: i64 = 210;
 /// m2.2: met2 to met2
 pub const MET2_SPACE: i64 = 140;
 
@@ -101,7 +97,6 @@ pub const COLUMN_WIDTH: i64 = LICON_SIZE + 2 * LICON_TO_GATE;
 // RESISTANCE
 // Sheet and contact figures of the Magic tech file's extract section, in milliohm
 pub const POLY_SHEET_MOHM: i64 = 48_200;
-pub const LI_SHEET_MOHM: i64 = 12_800;
 pub const MET1_SHEET_MOHM: i64 = 125;
 pub const MET2_SHEET_MOHM: i64 = 125;
 pub const POLY_LICON_MOHM: i64 = 152_000;

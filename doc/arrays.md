@@ -75,8 +75,8 @@ The figures below come from one `make check` on the sizing tests/cases/arrays.js
 
 | Cell | Area (um2) | Wiring (fF) | Devices matched by LVS | Centroid drift | Worst current-density ratio |
 |---|---|---|---|---|---|
-| quad_array | 971.19 | 227.47 | 64 | 0.000 of the unit pitch | 0.774 (via1 at a B bus joint, LO held low) |
-| gm_array | 1878.1 | 327.54 | 48 | 0.000 of the unit pitch | 0.776 (via1 at an A bus joint) |
+| quad_array | 951.24 | 227.8 | 64 | 0.000 of the unit pitch | 0.774 (via1 at a B bus joint, LO held low) |
+| gm_array | 1834.8 | 328.21 | 48 | 0.000 of the unit pitch | 0.776 (via1 at an A bus joint) |
 
 | Device | Fingers | Finger (ohm) | Fingers in parallel (ohm) | Tracks (ohm) | Bus (ohm) | Gate resistance (ohm) |
 |---|---|---|---|---|---|---|
@@ -88,15 +88,15 @@ The figures below come from one `make check` on the sizing tests/cases/arrays.js
 
 | Pair | Ground (fF) | Ground imbalance | Total (fF) | Total imbalance |
 |---|---|---|---|---|
-| IFP_INT / IFN_INT | 4.507 / 4.486 | 0.47 % | 57.258 / 57.203 | 0.10 % |
-| LOP / LON | 29.244 / 29.020 | 0.77 % | 69.287 / 68.878 | 0.59 % |
-| A / B (quad) | 9.869 / 9.843 | 0.26 % | 57.688 / 57.664 | 0.04 % |
-| A / B (gm) | 11.653 / 11.644 | 0.07 % | 44.612 / 44.604 | 0.02 % |
-| RF_GP / RF_GN | 27.649 / 27.693 | 0.16 % | 52.216 / 52.258 | 0.08 % |
-| SA / SB | 44.406 / 44.336 | 0.16 % | 88.974 / 88.907 | 0.08 % |
+| IFP_INT / IFN_INT | 4.553 / 4.532 | 0.47 % | 57.304 / 57.249 | 0.10 % |
+| LOP / LON | 29.315 / 29.090 | 0.77 % | 69.358 / 68.948 | 0.59 % |
+| A / B (quad) | 9.916 / 9.890 | 0.26 % | 57.735 / 57.711 | 0.04 % |
+| A / B (gm) | 11.717 / 11.708 | 0.07 % | 44.676 / 44.668 | 0.02 % |
+| RF_GP / RF_GN | 27.718 / 27.762 | 0.16 % | 52.285 / 52.327 | 0.08 % |
+| SA / SB | 44.572 / 44.502 | 0.16 % | 89.140 / 89.073 | 0.08 % |
 
-The worst mirrored coupling is C(B, LOP) against C(A, LON) in quad_array, 2.435 against 2.387 fF (1.96 %), and C(RF_GN, VSS) against C(RF_GP, VSS) in gm_array (0.16 %). The quad's differential LO-to-IF coupling is -0.1 aF. LOP couples about 0.05 fF more than LON to every source and drain net alike, which reaches no IF difference.
+The worst mirrored coupling is C(B, LOP) against C(A, LON) in quad_array, 2.435 against 2.387 fF (1.96 %), and C(SA, VSS) against C(SB, VSS) in gm_array, 44.572 against 44.502 fF (0.16 %). The quad's differential LO-to-IF coupling is -0.1 aF. LOP couples about 0.05 fF more than LON to every source and drain net alike, which reaches no IF difference.
 
-Under the tails, VTAIL is 0.7759 V for 0.8 mA a tail on the schematic, and the extracted tails then carry 0.7826 mA (2.18 % less). Their sources sit 0.98 to 1.73 mV above the VSS port (1.60 mV on average), of which 0.98 mV on average is the contact and diffusion share of the column and 0.61 mV the wiring. The column share goes with the current per um of width. The same run of benches/arrays/tail_drop.py on a copy of the sizing with the first 60 um tails (5 um fingers) gave 2.66 mV on average and 2.93 mV at worst, 1.96 mV of it in the columns, and 2.66 % less tail current. The hot corner's 1.284 mA raises every drop by 1.6 times. A bias reference drawn as the same unit at the same current density carries the same column share.
+Under the tails, VTAIL is 0.7759 V for 0.8 mA a tail on the schematic, and the extracted tails then carry 0.7827 mA (2.16 % less). Their sources sit 0.97 to 1.72 mV above the VSS port (1.58 mV on average), of which 0.98 mV on average is the contact and diffusion share of the column and 0.60 mV the wiring. The column share goes with the current per um of width. The same run of benches/arrays/tail_drop.py on a copy of the sizing with the first 60 um tails (5 um fingers) gave 2.64 mV on average and 2.91 mV at worst, 1.96 mV of it in the columns, and 2.64 % less tail current. The hot corner's 1.284 mA raises every drop by 1.6 times. A bias reference drawn as the same unit at the same current density carries the same column share.
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 64 s of wall time from a built tree. The two arrays take 2849 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17550 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 78 s of wall time, a rebuild of the tool included. The two arrays take 2786 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17490 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
