@@ -277,13 +277,13 @@ A reviewer with no part in the arrays extracted both cells with Magic (coupling 
      - medium
      - Every track of a flipped row carries its partner net, the buses of a pair span the same height, every signal track runs past all buses, and VSS shields keep each pair's buses between like neighbours and VTAIL away from both RF buses.
      - checks/pair_balance.py on the extracted netlists in ``make check-extracted``, with its tests (cases either side of each tolerance and the floor, the worse pair in both orders, broken inputs, and the total capacitance of one net against an ngspice AC run). The cargo tests upper_half_mirrors_the_lower_net_for_net and matched_buses_are_equally_long.
-     - fixed: worst pair 0.77 %, worst mirrored coupling 1.96 %
+     - fixed: worst pair 0.77 %, worst mirrored coupling 1.93 %
    * - L5
      - An LO line on met3 over the quad's IF, A or B tracks adds coupling directly, and the 35 dB row tolerates only about 8 fF of differential LO-to-IF coupling.
      - low
      - A met3 keep-out or VSS shield over the IF, A and B tracks in the whole-block layout, with the LO arriving at the bus ends. The differential LO-to-IF coupling of the quad itself is held within 10 aF.
      - The whole-block layout step. checks/pair_balance.py holds the quad's differential coupling.
-     - planned, step 3; the quad itself at -0.1 aF
+     - planned, step 3; the quad itself at -0.09 aF
    * - M12
      - The licon-to-gate term of the column width doubled (gate pitch 0.47 to 0.62 um at the time, quad area up 20 %), and no test failed.
      - medium
@@ -388,8 +388,8 @@ The fixes of L1 to L4 changed the architecture of the arrays: gates contacted at
      - npc sat exactly 0.09 um from the gate (npc.4), and neither of signoff's decks checks npc.
      - low
      - The first poly licon sits 0.2 um from the diffusion, so npc keeps 0.1 um from the gate.
-     - None that runs the front-end rules. The constant and its reason are in the process module.
-     - fixed in the drawing, unchecked
+     - The cargo test npc_keeps_its_distances_to_gates_and_poly_contacts, which holds both rules on the drawn arrays.
+     - fixed
    * - P11
      - A bar spanning only the two fingers is 0.58 um wide and leaves 0.035 um of poly around a 2 x 2 licon array.
      - low
@@ -407,7 +407,7 @@ The fixes of L1 to L4 changed the architecture of the arrays: gates contacted at
      - low
      - checks/pair_balance.py holds the differential sum within 10 aF.
      - Its tests test_feedthrough_at_the_limit, test_feedthrough_of_either_sign_fails and test_common_coupling_is_no_feedthrough.
-     - fixed: -0.1 aF
+     - fixed: -0.09 aF
    * - P14
      - 2.568 mA reaches the VSS label, 1.71 mA/um on a 1.5 um strap fed from one end.
      - low

@@ -162,9 +162,17 @@ fn narrow_fingers_are_refused_with_the_device_named() {
 #[test]
 fn diffusion_tracks_fill_the_finger() {
     // one via1 and the rule minimums on narrow fingers, at least 0.6 um and two via1 on wide ones
-    let narrow = tiler::spread(tiler::narrowest(4), 4).unwrap();
+    let least = tiler::narrowest(4);
+    let narrow = tiler::spread(least, 4).unwrap();
     assert_eq!(narrow.vias.len(), 1);
     assert!(narrow.width >= 260);
+    for finger in (least..least + 400).step_by(5) {
+        let tracks = tiler::spread(finger, 4).unwrap();
+        let gaps = tracks.centres.windows(2).map(|pair| pair[1] - pair[0] - tracks.width);
+        assert!(gaps.clone().all(|gap| gap >= 140), "{finger}: gaps {:?}", gaps.collect::<Vec<_>>());
+        assert_eq!(tracks.width % 10, 0, "{finger}: track edges off the 5 nm grid");
+        assert!(tracks.centres.iter().all(|y| y % 5 == 0));
+    }
     for (finger, least_vias) in [(5000, 2), (10_000, 6)] {
         let tracks = tiler::spread(finger, 4).unwrap();
         assert!(tracks.width >= 600 && tracks.vias.len() >= least_vias, "{finger}: {tracks:?}");

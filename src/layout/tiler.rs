@@ -420,7 +420,10 @@ pub fn spread(finger_width: i64, count: usize) -> Option<Tracks> {
     }
     let single = VIA1_SIZE + 2 * ENCLOSE_VIA1;
     for (space, least) in [(SD_TRACK_SPACE, SD_TRACK_MIN_WIDTH), (MET2_SPACE, single)] {
-        let width = sky130::snap(((span - (count as i64 - 1) * space) / count as i64).min(SD_TRACK_MAX_WIDTH));
+        // one grid step of slack a gap, so that snapping the centres keeps every gap
+        let gaps = (count as i64 - 1) * (space + sky130::GRID_NM);
+        // an even number of grid steps, so that both edges of a centred track stay on the grid
+        let width = ((span - gaps) / count as i64).min(SD_TRACK_MAX_WIDTH).div_euclid(2 * sky130::GRID_NM) * 2 * sky130::GRID_NM;
         if width < least {
             continue;
         }

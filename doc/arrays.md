@@ -42,7 +42,7 @@ Each unit is contacted at both ends of its fingers. A poly bar 0.075 um from the
 
 ## Wiring
 
-The source and drain nets of a row run as horizontal met2 tracks over the diffusion, spread evenly over the straps and as wide as 2 um, and every strap lands on its own net's track through as many via1 as the track holds (three on the 0.91 um tracks of a 5 um finger, six on the 2 um tracks of the tails). From the bottom edge of the diffusion up, a lower row holds its source nets at both edges and its drains between them:
+The source and drain nets of a row run as horizontal met2 tracks over the diffusion, spread evenly over the straps and as wide as 2 um, and every strap lands on its own net's track through as many via1 as the track holds (three on the 0.9 um tracks of a 5 um finger, six on the 2 um tracks of the tails). From the bottom edge of the diffusion up, a lower row holds its source nets at both edges and its drains between them:
 
 | Row | Tracks over the diffusion | Gate tracks, bottom side outwards | Gate tracks, top side outwards |
 |---|---|---|---|
@@ -75,8 +75,8 @@ The figures below come from one `make check` on the sizing tests/cases/arrays.js
 
 | Cell | Area (um2) | Wiring (fF) | Devices matched by LVS | Centroid drift | Worst current-density ratio |
 |---|---|---|---|---|---|
-| quad_array | 951.24 | 227.8 | 64 | 0.000 of the unit pitch | 0.774 (via1 at a B bus joint, LO held low) |
-| gm_array | 1834.8 | 328.21 | 48 | 0.000 of the unit pitch | 0.776 (via1 at an A bus joint) |
+| quad_array | 951.24 | 227.38 | 64 | 0.000 of the unit pitch | 0.775 (via1 at a B bus joint, LO held low) |
+| gm_array | 1834.8 | 327.83 | 48 | 0.000 of the unit pitch | 0.776 (via1 at an A bus joint) |
 
 | Device | Fingers | Finger (ohm) | Fingers in parallel (ohm) | Tracks (ohm) | Bus (ohm) | Gate resistance (ohm) |
 |---|---|---|---|---|---|---|
@@ -88,15 +88,15 @@ The figures below come from one `make check` on the sizing tests/cases/arrays.js
 
 | Pair | Ground (fF) | Ground imbalance | Total (fF) | Total imbalance |
 |---|---|---|---|---|
-| IFP_INT / IFN_INT | 4.553 / 4.532 | 0.47 % | 57.304 / 57.249 | 0.10 % |
-| LOP / LON | 29.315 / 29.090 | 0.77 % | 69.358 / 68.948 | 0.59 % |
-| A / B (quad) | 9.916 / 9.890 | 0.26 % | 57.735 / 57.711 | 0.04 % |
-| A / B (gm) | 11.717 / 11.708 | 0.07 % | 44.676 / 44.668 | 0.02 % |
+| IFP_INT / IFN_INT | 4.543 / 4.522 | 0.46 % | 57.064 / 57.011 | 0.09 % |
+| LOP / LON | 29.315 / 29.090 | 0.77 % | 69.364 / 68.957 | 0.59 % |
+| A / B (quad) | 9.902 / 9.876 | 0.26 % | 57.569 / 57.545 | 0.04 % |
+| A / B (gm) | 11.705 / 11.696 | 0.07 % | 44.472 / 44.464 | 0.02 % |
 | RF_GP / RF_GN | 27.718 / 27.762 | 0.16 % | 52.285 / 52.327 | 0.08 % |
-| SA / SB | 44.572 / 44.502 | 0.16 % | 89.140 / 89.073 | 0.08 % |
+| SA / SB | 44.554 / 44.484 | 0.16 % | 88.993 / 88.926 | 0.08 % |
 
-The worst mirrored coupling is C(B, LOP) against C(A, LON) in quad_array, 2.435 against 2.387 fF (1.96 %), and C(SA, VSS) against C(SB, VSS) in gm_array, 44.572 against 44.502 fF (0.16 %). The quad's differential LO-to-IF coupling is -0.1 aF. LOP couples about 0.05 fF more than LON to every source and drain net alike, which reaches no IF difference.
+The worst mirrored coupling is C(B, LOP) against C(A, LON) in quad_array, 2.439 against 2.392 fF (1.93 %), and C(SA, VSS) against C(SB, VSS) in gm_array, 44.554 against 44.484 fF (0.16 %). The quad's differential LO-to-IF coupling is -0.09 aF. LOP couples about 0.05 fF more than LON to every source and drain net alike, which reaches no IF difference.
 
 Under the tails, VTAIL is 0.7759 V for 0.8 mA a tail on the schematic, and the extracted tails then carry 0.7827 mA (2.16 % less). Their sources sit 0.97 to 1.72 mV above the VSS port (1.58 mV on average), of which 0.98 mV on average is the contact and diffusion share of the column and 0.60 mV the wiring. The column share goes with the current per um of width. The same run of benches/arrays/tail_drop.py on a copy of the sizing with the first 60 um tails (5 um fingers) gave 2.64 mV on average and 2.91 mV at worst, 1.96 mV of it in the columns, and 2.64 % less tail current. The hot corner's 1.284 mA raises every drop by 1.6 times. A bias reference drawn as the same unit at the same current density carries the same column share.
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 78 s of wall time, a rebuild of the tool included. The two arrays take 2786 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17490 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 82 s of wall time, a rebuild of the tool included. The two arrays take 2786 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17490 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
