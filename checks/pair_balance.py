@@ -2,15 +2,12 @@
 """Check that matched nets of an extracted array carry balanced capacitance."""
 import argparse
 import math
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 import spice
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
 FEMTO = 1e-15
 
 
@@ -19,14 +16,6 @@ class CheckFailure(Exception):
 
 
 # SPICE
-def spice_value(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", word.lower())
-    if not match:
-        return None
-    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    return value if math.isfinite(value) else None
-
-
 def net_of(node):
     net = node.split("__", 1)[0]
     return net or None
@@ -77,13 +66,13 @@ def read_netlist(path, cell, ground):
         elif keyword == ".END" and len(words) == 1 and current is None:
             pass
         elif keyword.startswith("C") and current is not None:
-            farads = spice_value(words[3]) if len(words) == 4 else None
+            farads = spice.value(words[3]) if len(words) == 4 else None
             if farads is None or farads < 0 or net_of(words[1]) is None or net_of(words[2]) is None:
                 raise CheckFailure(f"{path}:{number}: cannot parse '{line}'")
             if inside:
                 netlist.add_capacitor(words[1], words[2], farads)
         elif keyword.startswith("R") and current is not None:
-            ohms = spice_value(words[3]) if len(words) == 4 else None
+            ohms = spice.value(words[3]) if len(words) == 4 else None
             if ohms is None or ohms <= 0:
                 raise CheckFailure(f"{path}:{number}: cannot parse '{line}'")
             if inside:

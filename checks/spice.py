@@ -1,5 +1,10 @@
-"""SPICE statements of a file, with comments dropped and continuation lines joined."""
+"""SPICE statements of a file, with comments dropped and continuation lines joined, and SPICE numbers."""
+import math
+import re
 from pathlib import Path
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
 
 
 def statements(path, failure, what):
@@ -21,3 +26,12 @@ def statements(path, failure, what):
             continue
         found.append([number, line])
     return found
+
+
+def value(word):
+    """The number a SPICE word stands for, or None."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", word.lower())
+    if not match:
+        return None
+    number = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return number if math.isfinite(number) else None

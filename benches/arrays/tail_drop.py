@@ -30,8 +30,6 @@ FINE_SPAN = 0.02
 FINE_STEP = 2e-4
 SETTLED = 1e-3
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
 FIGURE = re.compile(r"^(\S+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -64,14 +62,6 @@ class Finger:
 
 
 # SPICE
-def spice_value(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", word.lower())
-    if not match:
-        return None
-    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-    return value if math.isfinite(value) else None
-
-
 def net_of(node):
     return node.split("__", 1)[0].upper()
 
@@ -103,15 +93,15 @@ def read_subcircuit(path):
                 raise BenchFailure(f"{path}:{number}: cannot parse '{line}'")
             if inside:
                 sizes = dict(word.lower().split("=", 1) for word in parameters)
-                devices.append(Device(*positional, {key: spice_value(value) for key, value in sizes.items()}))
+                devices.append(Device(*positional, {key: spice.value(value) for key, value in sizes.items()}))
         elif keyword.startswith("r") and current is not None:
-            ohms = spice_value(words[3]) if len(words) == 4 else None
+            ohms = spice.value(words[3]) if len(words) == 4 else None
             if ohms is None or ohms <= 0:
                 raise BenchFailure(f"{path}:{number}: cannot parse '{line}'")
             if inside:
                 resistors.append((words[0], words[1], words[2], ohms))
         elif keyword.startswith("c") and current is not None:
-            farads = spice_value(words[3]) if len(words) == 4 else None
+            farads = spice.value(words[3]) if len(words) == 4 else None
             if farads is None or farads < 0:
                 raise BenchFailure(f"{path}:{number}: cannot parse '{line}'")
         else:
