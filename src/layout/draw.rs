@@ -24,7 +24,8 @@ pub const PAD_NEAR: i64 = PAD_MCON_ROWS[0] - MCON_SIZE / 2 - MET1_ENCLOSE_MCON;
 pub const PAD_FAR: i64 = PAD_MCON_ROWS[2] + MCON_SIZE / 2 + MET1_ENCLOSE_MCON;
 /// Offsets of the two via1 at the end of a gate strap
 pub const GATE_VIA_COLUMNS: [i64; 2] = [-(VIA1_SIZE + VIA1_SPACE) / 2, (VIA1_SIZE + VIA1_SPACE) / 2];
-const GATE_STRAP_HALF: i64 = GATE_VIA_COLUMNS[1] + VIA1_SIZE / 2 + ENCLOSE_VIA1;
+/// Half the width of a gate strap, which holds its two via1 side by side
+pub const GATE_STRAP_HALF: i64 = GATE_VIA_COLUMNS[1] + VIA1_SIZE / 2 + ENCLOSE_VIA1;
 /// Spacing of the centre tap's connections to the ground tracks
 const CENTRE_TAP_PITCH: i64 = 2500;
 /// How far a strap or bus runs past the centre of its end via

@@ -1,7 +1,7 @@
 //! Gate resistance of each device from the drawn unit, bars, contacts and gate tracks.
 
 use crate::circuit::Array;
-use crate::layout::draw::{bus_width, buses, BAR_LICON_COLUMNS, BAR_LICON_ROWS, GATE_VIA_COLUMNS, PAD_FAR, PAD_MCON_COLUMNS, PAD_MCON_ROWS};
+use crate::layout::draw::{bus_width, buses, BAR_LICON_COLUMNS, BAR_LICON_ROWS, GATE_STRAP_HALF, GATE_VIA_COLUMNS, PAD_FAR, PAD_MCON_COLUMNS, PAD_MCON_ROWS};
 use crate::layout::tiler::{Plan, Side, Slot};
 use crate::process::sky130::*;
 
@@ -65,7 +65,7 @@ pub struct GateResistance {
 
 /// The drawn finger of a row: both ends contacted through a 2 x 2 licon bar
 pub fn drawn_finger(width_um: f64, length_um: f64, strap_nm: f64) -> Finger {
-    let strap_width = 2 * (GATE_VIA_COLUMNS[1] + VIA1_SIZE / 2 + ENCLOSE_VIA1);
+    let strap_width = 2 * GATE_STRAP_HALF;
     Finger {
         width_um,
         length_um,
