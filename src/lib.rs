@@ -4,4 +4,5 @@ pub mod circuit;
 pub mod layout;
 pub mod netlist;
 pub mod process;
+pub mod sizer;
 pub mod sizing;

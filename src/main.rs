@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use kunquadsizer::{layout, netlist, sizing};
+use kunquadsizer::{layout, netlist, sizer, sizing};
 
 #[derive(Parser)]
 #[command(name = "kunquadsizer", version, about = "Sizes a Gilbert-cell mixer on sky130 and compiles its matched arrays")]
@@ -28,6 +28,12 @@ enum Command {
     },
     /// Print the gate resistance of every device as drawn
     Gates { sizing: PathBuf },
+    /// Size the block from its design file and write its sizing file
+    Size {
+        design: PathBuf,
+        #[arg(long, default_value = "build/sizing")]
+        out: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -36,6 +42,7 @@ fn main() -> ExitCode {
         Command::Netlist { sizing, out } => write_netlists(&sizing, &out),
         Command::Layout { sizing, out } => write_layouts(&sizing, &out),
         Command::Gates { sizing } => print_gates(&sizing),
+        Command::Size { design, out } => size(&design, &out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -53,6 +60,10 @@ fn write_netlists(sizing: &Path, out: &Path) -> Result<(), String> {
         .iter()
         .map(|array| (out.join(format!("{}.spice", array.name)), netlist::subcircuit(array, sizing)))
         .collect();
+    let mut files = files;
+    if netlist::block::present(sizing)? {
+        files.push((out.join(format!("{}.spice", block.name)), netlist::block::subcircuit(sizing)?));
+    }
     create(out)?;
     for (path, text) in files {
         std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -97,6 +108,16 @@ fn print_gates(sizing: &Path) -> Result<(), String> {
             );
         }
     }
+    Ok(())
+}
+
+fn size(design: &Path, out: &Path) -> Result<(), String> {
+    let outcome = sizer::run(design, out).map_err(|error| error.to_string())?;
+    print!("{}", outcome.summary);
+    for warning in &outcome.warnings {
+        eprintln!("kunquadsizer: warning: {warning}");
+    }
+    println!("wrote {}", outcome.path.display());
     Ok(())
 }
 

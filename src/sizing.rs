@@ -30,10 +30,30 @@ impl std::error::Error for SizingError {}
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+#[allow(dead_code)]
 struct SizingFile {
     kit: String,
     block: String,
     arrays: Vec<ArrayEntry>,
+    // block part and predictions, read by the block netlister and the benches
+    #[serde(default)]
+    generator: serde_json::Value,
+    #[serde(default)]
+    inputs: serde_json::Value,
+    #[serde(default)]
+    devices: serde_json::Value,
+    #[serde(default)]
+    passives: serde_json::Value,
+    #[serde(default)]
+    bias: serde_json::Value,
+    #[serde(default)]
+    corners: serde_json::Value,
+    #[serde(default)]
+    predictions: serde_json::Value,
+    #[serde(default)]
+    rows: serde_json::Value,
+    #[serde(default)]
+    targets: serde_json::Value,
 }
 
 #[derive(Debug, Deserialize)]
@@ -46,6 +66,9 @@ struct ArrayEntry {
     devices: Vec<DeviceEntry>,
     #[serde(default)]
     dc_states: Vec<StateEntry>,
+    /// block nets that ports meet, where they differ from the port name
+    #[serde(default)]
+    block_nets: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -192,7 +215,21 @@ fn array(entry: ArrayEntry, key: &str) -> Result<Array, Failure> {
         dc_states.push(DcState { name: state.name, currents_ma: state.currents_ma });
     }
 
-    Ok(Array { name: entry.name, kind, ports: entry.ports, ground: entry.ground, devices, dc_states })
+    for (port, net) in &entry.block_nets {
+        if !entry.ports.contains(port) || !is_name(net) {
+            return Err((format!("{key}.block_nets.{port}"), format!("{port} to {net:?} does not join a port to a net name")));
+        }
+    }
+
+    Ok(Array {
+        name: entry.name,
+        kind,
+        ports: entry.ports,
+        ground: entry.ground,
+        devices,
+        dc_states,
+        block_nets: entry.block_nets,
+    })
 }
 
 fn partners(kind: ArrayKind) -> Vec<(usize, usize)> {

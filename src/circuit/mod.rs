@@ -56,6 +56,8 @@ pub struct Array {
     pub devices: Vec<Device>,
     /// worst-case DC operating states, for the current-density check
     pub dc_states: Vec<DcState>,
+    /// block nets that ports meet, where they differ from the port name
+    pub block_nets: BTreeMap<String, String>,
 }
 
 /// Every device's DC drain current in one operating state

@@ -1,4 +1,6 @@
-//! SPICE writer for the matched arrays.
+//! SPICE writer for the matched arrays and the whole block.
+
+pub mod block;
 
 use std::fmt::Write;
 use std::path::Path;
@@ -33,7 +35,7 @@ pub fn subcircuit(array: &Array, source: &Path) -> String {
     text
 }
 
-fn number(value: f64) -> String {
+pub(crate) fn number(value: f64) -> String {
     let text = format!("{value:.4}");
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }

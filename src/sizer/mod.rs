@@ -1,0 +1,178 @@
+//! Sizes the block from its design file, the locked limits and the device table.
+
+pub mod bias;
+pub mod design;
+pub mod error;
+pub mod formulas;
+pub mod inputs;
+pub mod predict;
+pub mod report;
+pub mod table;
+
+use std::path::{Path, PathBuf};
+
+use serde_json::json;
+
+pub use error::SizerError;
+use inputs::{Design, Limits};
+use predict::Prediction;
+use table::DeviceTable;
+
+use crate::{layout, sizing};
+
+pub struct Outcome {
+    pub path: PathBuf,
+    pub summary: String,
+    /// rows missed only by an estimate, which the drawn layout decides
+    pub warnings: Vec<String>,
+}
+
+/// Writes out/<design name>.json, or nothing when a row cannot be met
+pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
+    let block = design_path
+        .file_stem()
+        .and_then(|stem| stem.to_str())
+        .ok_or_else(|| SizerError::input(design_path, "", "the design file has no name"))?
+        .to_string();
+    let target = out.join(format!("{block}.json"));
+
+    // A stale sizing file would outlive a failed run, so it goes first.
+    if target.exists() {
+        std::fs::remove_file(&target).map_err(|error| {
+            SizerError::input(
+                &target,
+                "",
+                format!("cannot remove the old sizing ({error})"),
+            )
+        })?;
+    }
+
+    let design = Design::read(design_path)?;
+    let limits = Limits::read(&design.limits, &design.project_corners)?;
+    let table = DeviceTable::read(&design.devices)?;
+    if table.nfet_01v8.model != crate::process::sky130::NFET {
+        return Err(SizerError::input(
+            &design.devices,
+            "nfet_01v8.model",
+            format!("{} is not the model the tiler draws", table.nfet_01v8.model),
+        ));
+    }
+
+    // SIZES AND PREDICTIONS
+    let sized = design::size(&design, &table, limits.tt(), &design.devices)?;
+    let predictions = limits
+        .corners
+        .iter()
+        .map(|corner| predict::corner(&design, &table, &sized, corner))
+        .collect::<Result<Vec<Prediction>, _>>()?;
+    let tt = predictions.iter().find(|p| p.corner.name == "tt").unwrap();
+    let cold = coldest_slow(&predictions).ok_or_else(|| {
+        SizerError::input(
+            &design.limits,
+            "corner",
+            "no ss corner, at which headroom is held",
+        )
+    })?;
+    let hottest = predictions
+        .iter()
+        .max_by(|a, b| {
+            a.point_with_coefficient
+                .tail_a
+                .partial_cmp(&b.point_with_coefficient.tail_a)
+                .unwrap()
+        })
+        .unwrap();
+    let offset = report::Offset::new(&sized);
+
+    // ARRAYS, READ BACK AS THE NETLISTER AND THE TILER READ THEM
+    let arrays = report::arrays(&sized, hottest.point_with_coefficient.tail_a * 1e3);
+    let arrays_text = serde_json::to_string(
+        &json!({"kit": crate::process::sky130::KIT, "block": block, "arrays": arrays}),
+    )
+    .unwrap();
+    let parsed = sizing::parse(&target, &arrays_text)
+        .map_err(|error| SizerError::model(format!("the sized arrays are refused: {error}")))?;
+    let mut array_area_um2 = 0.0;
+    for array in &parsed.arrays {
+        let cell = layout::array_cell(array)
+            .map_err(|message| SizerError::model(format!("{}: {message}", array.name)))?;
+        let bounds = cell
+            .bounds()
+            .ok_or_else(|| SizerError::model(format!("{} draws nothing", array.name)))?;
+        array_area_um2 += bounds.width() as f64 * bounds.height() as f64 * 1e-6;
+    }
+    let device_area_um2 = array_area_um2 + report::block_area_um2(&sized);
+    let area_um2 = device_area_um2 * (1.0 + design.area.routing_fraction);
+
+    let (rows, warnings) = report::rows(&report::RowInputs {
+        design: &design,
+        limits: &limits,
+        predictions: &predictions,
+        tt,
+        cold,
+        offset: &offset,
+        area_um2,
+    })?;
+
+    // SIZING FILE
+    let mut predictions_json = report::predictions(tt, &sized, &offset, cold);
+    predictions_json["area"] = json!({
+        "arrays_um2": report::round(array_area_um2),
+        "devices_um2": report::round(device_area_um2),
+        "routing_fraction": design.area.routing_fraction,
+        "total_um2": report::round(area_um2),
+    });
+    predictions_json["dc_state_corner"] = json!(format!(
+        "{} with the card's coefficient",
+        hottest.corner.name
+    ));
+    let document = json!({
+        "kit": crate::process::sky130::KIT,
+        "block": block,
+        "generator": format!("kunquadsizer size {}", design_path.display()),
+        "inputs": {
+            "design": design_path,
+            "limits": design.limits,
+            "devices": design.devices,
+            "project_corners": design.project_corners,
+        },
+        "arrays": arrays,
+        "devices": report::devices(&sized, &table),
+        "passives": report::passives(&sized, &table, &design, tt),
+        "bias": report::bias(tt, &sized),
+        "corners": report::corners(&predictions),
+        "predictions": predictions_json,
+        "rows": report::rows_json(&rows),
+        "targets": report::targets(&design, &limits),
+    });
+
+    std::fs::create_dir_all(out).map_err(|error| {
+        SizerError::input(out, "", format!("cannot create the folder ({error})"))
+    })?;
+    let partial = out.join(format!(".{block}.json.partial"));
+    let text = serde_json::to_string_pretty(&document).unwrap() + "\n";
+    std::fs::write(&partial, text)
+        .map_err(|error| SizerError::input(&partial, "", format!("cannot write ({error})")))?;
+    std::fs::rename(&partial, &target)
+        .map_err(|error| SizerError::input(&target, "", format!("cannot write ({error})")))?;
+
+    Ok(Outcome {
+        path: target,
+        summary: report::summary(&rows, &predictions, &offset, cold),
+        warnings,
+    })
+}
+
+/// The slow corner at the lowest temperature among the locked ones
+fn coldest_slow(predictions: &[Prediction]) -> Option<&Prediction> {
+    predictions
+        .iter()
+        .filter(|p| p.corner.locked && p.corner.condition.process == "ss")
+        .min_by(|a, b| {
+            a.corner
+                .condition
+                .temp_c
+                .partial_cmp(&b.corner.condition.temp_c)
+                .unwrap()
+        })
+}
