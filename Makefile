@@ -1,4 +1,6 @@
-SIZING ?= tests/cases/arrays.json
+DESIGN := designs/gilbert_mixer.toml
+SIZED := build/sizing/gilbert_mixer.json
+SIZING ?= $(SIZED)
 ARRAYS := quad_array gm_array
 PYTHON ?= python3
 CARGO ?= cargo
@@ -8,32 +10,48 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SPICE := $(ARRAYS:%=build/spice/%.spice)
 GDS := $(ARRAYS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout gates check test test-tool test-checks check-layout check-extracted signoff clean
+.PHONY: all size netlist layout gates devices check test test-tool test-checks test-tech check-layout check-extracted signoff check-prediction clean
 
 all: netlist layout
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 
-netlist: $(TOOL)
+# SIZING
+# the limits and test conditions come from the locked limits file
+size: $(SIZED)
+
+$(SIZED): $(TOOL) $(DESIGN) tech/sky130/devices.toml signoff/gilbert_mixer.limits.toml
+	$(TOOL) size $(DESIGN) --out $(dir $@)
+
+netlist: $(TOOL) $(SIZING)
 	$(TOOL) netlist $(SIZING) --out build/spice
 
-layout: $(TOOL)
+layout: $(TOOL) $(SIZING)
 	$(TOOL) layout $(SIZING) --out build/gds
 
-gates: $(TOOL)
+gates: $(TOOL) $(SIZING)
 	$(TOOL) gates $(SIZING)
 
-# CHECKS
-check: test check-layout signoff check-extracted
+# DEVICE TABLE
+# The table is committed with its generator and rebuilt only on request, because checkout times
+# would otherwise decide whether a clean clone reruns the characterisation.
+devices:
+	$(PYTHON) tech/sky130/characterise.py --out tech/sky130/devices.toml --scratch build/characterise
 
-test: test-tool test-checks
+# CHECKS
+check: test check-layout signoff check-extracted check-prediction
+
+test: test-tool test-checks test-tech
 
 test-tool:
 	$(CARGO) test --release --locked
 
 test-checks:
-	$(PYTHON) -m pytest -q tests/checks
+	$(PYTHON) -m pytest -q tests/checks tests/post
+
+test-tech:
+	$(PYTHON) -m pytest -q tests/tech
 
 check-layout: netlist layout gates
 	@for array in $(ARRAYS); do \
@@ -61,6 +79,13 @@ signoff: netlist layout
 	@echo "open items (signoff/pending):"; sed -e '/^#/d' -e 's/^/  /' signoff/pending
 	signoff run signoff/gilbert_mixer.toml -v 2>&1 | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# PREDICTION
+# the sizer's tt figures against the operating point and the conversion run of the sign-off just made
+check-prediction: signoff
+	$(PYTHON) checks/prediction.py --sizing $(SIZING) --schematic build/spice/gilbert_mixer.spice \
+	  --limits signoff/gilbert_mixer.limits.toml --conversion build/signoff/gilbert_mixer/spec \
+	  --run-dir build/prediction --pending signoff/pending --row kunquadsizer:sizer:prediction
 
 clean:
 	rm -rf build target

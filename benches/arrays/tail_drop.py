@@ -5,7 +5,6 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -218,25 +217,11 @@ def write_deck(run_dir, corner, current_ma, views):
                       f"print current_{side.lower()}_{view}_ma"]
     lines += ["print all", ".endc", ".end"]
     (run_dir / "tail_drop.sp").write_text("\n".join(lines) + "\n")
-    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     return run_dir / "tail_drop.sp"
 
 
 def run_ngspice(run_dir, deck):
-    log = run_dir / "ngspice.log"
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(run_dir)}
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
-                                    stdout=output, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BenchFailure("ngspice is not installed")
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if re.search(r"(?i)\berror\b", line)]
-    if errors:
-        raise BenchFailure(f"ngspice: {errors[0]} (see {log})")
-    if result.returncode != 0:
-        raise BenchFailure(f"ngspice exited with {result.returncode} (see {log})")
+    text = spice.run(run_dir, deck, BenchFailure)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
