@@ -1,7 +1,7 @@
 Findings against the plan
 =========================
 
-The table below holds every finding raised against the mixer's plan. R1 to R11 are the findings of the plan's review, with its failing cases and estimates. S1 and S2 are two cases raised later against the resistor temperature coefficient, which were run on bare branches in the note "Resistor temperature coefficient on bare branches". For each finding the table gives the failing case, the severity, the fix or the reason for none, the test or run that covers it, and the step of the work in which that test arrives. Only the matched arrays of step 1 are built so far, so the coverage is written as what will cover each finding, and the last column says whether anything has run.
+The table below holds every finding raised against the mixer's plan. R1 to R11 are the findings of the plan's review, with its failing cases and estimates. S1 and S2 are two cases raised later against the resistor temperature coefficient, which were run on bare branches in the note "Resistor temperature coefficient on bare branches". For each finding the table gives the failing case, the severity, the fix or the reason for none, the test or run that covers it, and the step of the work in which that test arrives. The matched arrays of step 1 and the sizer, schematic and benches of step 2 are built, so the coverage of later steps is written as what will cover each finding, and the last column says whether anything has run.
 
 .. list-table:: Steps of the work
    :header-rows: 1
@@ -37,23 +37,23 @@ The table below holds every finding raised against the mixer's plan. R1 to R11 a
      - The conversion bench settled for 0.1 us, under one time constant of the IF port network. The start-up term leaks into the IM bins of the unwindowed FFT, so a true IIP3 of +2 dBm reads -8.5 dBm.
      - high
      - The window opens after at least 8 time constants of the IF port network. The post-processing prints the empty 2 and 7 MHz bins and voids the run when an IM bin lies within 20 dB of that floor.
-     - A tones.py test with tones started from rest through the coupling network, which must return the known IIP3 within 1 dB. A tt run with short and long settling, compared.
+     - tests/post/test_tones.py: tones started from rest through the coupling network return the known IIP3 within 1 dB after 8 time constants and are refused before, an IM bin just above and just below the 20 dB floor limit, unequal IM3 bins in both orders, and the behavioural polynomial mixer of tests/cases/poly_mixer.sp against its hand IIP3 (0.255 against 0.280 dBm). The conversion bench opens its window at 2.3 us, 8.4 time constants. The floor at tt lies 65 dB under the IM3 bins; at a 40 ps step it rose to 24 dB under them.
      - 2
-     - planned, step 2
+     - tested; bench run at every corner and 40 samples
    * - R2
      - The gain budget left out the IF coupling loss into the locked load and the RF coupling divider. The sketch's 13.1 dB at tt becomes about 10 dB, and ff, 125 C falls to about 7 dB.
      - high
      - IF coupling capacitors of 5 pF, both dividers in the sizer, and gm/Id raised into the IIP3 margin. The targets are 14.5 dB at tt and 10.5 dB at ff, 125 C, low passives and 1.71 V, the latter raised by S1.
-     - The conversion bench prints the gain at IFP_INT - IFN_INT and at the ports, and their difference must match the computed coupling loss.
-     - 2, then 3
-     - planned, step 2
+     - The conversion bench prints gain_int_db and coupling_loss_db beside gain_db. The run gives 0.90 dB at tt and 1.02 dB at ff_hot, and the sizer computes 0.90 dB and 1.02 dB from the coupling divider into the locked load. RF coupling of 2 pF and IF coupling of 5 pF.
+     - 2
+     - run on the schematic: 10.50 dB at ff_hot, 0.50 dB margin; silicon at 1.71 V is expected below 10 dB (S1)
    * - R3
      - The offset budget did not close. Loads of 150 um2 and quad gates of 6 um2 give 17.8 mV at 3 sigma against 15 mV.
      - high
      - Every term adds in power against a 3.5 mV sigma target, with about 500 um2 of body for each load and 12 um2 of gate for each quad device.
-     - A sizer test that adds the offset terms. The 40-sample quiescent bench on the schematic.
-     - 2 and 4
-     - planned, step 2
+     - tests/sizer.rs offset_terms (the sum in power by hand) and offset_limits_of_the_loads_and_the_quad. The 40-sample quiescent bench on the schematic: 3 sigma from -11.35 to +10.76 mV, sigma 3.68 mV against the sizer's 2.94 mV.
+     - 2, again in 4
+     - run on the schematic, met with 3.65 mV to spare
    * - R4
      - A quad threshold offset gives DC and 2 f_LO to first order, so the halved-width fault leaves isolation near 55 dB, far above 35 dB.
      - high
@@ -86,9 +86,9 @@ The table below holds every finding raised against the mixer's plan. R1 to R11 a
      - The tail mirror loses current at the planned 0.2 V of drain voltage, 0.89 mA instead of 1.0 mA at L = 0.5 um.
      - medium
      - The replica branch holds the reference drain at the tail's drain level, the tail keeps 0.3 V, and the sizer predicts each tail current.
-     - The tt operating point prints each tail current and load drop, inside the 25 % comparison of prediction and simulation.
+     - The sizer predicts each tail current at its drain voltage, and checks/prediction.py prints it against the tt operating point (0.7458 mA predicted and simulated). MREF's drain is held by MRC at 0.219 V against the tails' 0.200 V.
      - 2
-     - planned, step 2
+     - run at tt
    * - R9
      - The gain had no margin at ff, 125 C, low passives and 1.71 V (about 9.5 to 9.8 dB), and the plan put failing crossings into the locked file, which the project cannot edit.
      - medium
@@ -100,23 +100,23 @@ The table below holds every finding raised against the mixer's plan. R1 to R11 a
      - The headroom stack used all 1.8 V with no margin, and overstated the relief at ss and -40 C.
      - medium
      - An explicit allocation with 0.05 V of margin and 0.3 V on the tail. Gain is won back through gm/Id.
-     - The operating point at ss and -40 C prints Vds - Vdsat of every device.
+     - The sizer's headroom table at ss and -40 C (least Vds - Vdsat 0.113 V on the tails, against the 0.05 V margin) and tests/sizer.rs headroom_margin_at_the_cold_slow_corner, which passes just under the least figure and fails just over it. At the tt operating point the stack is 0.87 V of load drop, 0.48 V on the quad, 0.24 V on the pair and 0.20 V on the tail.
      - 2
-     - planned, step 2
+     - predicted and tested; no operating-point print at ss and -40 C yet
    * - R11
      - ngspice applies no temperature coefficient to the body of res_xhigh_po, so the current at ff, 125 C on silicon is higher than simulated.
      - medium
      - The sizer budgets the current with the card's coefficient. The tt ceiling becomes 1.85 mA by S2, and the datasheet states the limitation.
-     - The bare-branch runs of S1 and S2, which read the body constant over temperature. A sizer test of the current at 125 C with the coefficient.
-     - run, then 2
-     - run on bare branches, sizer test planned, step 2
+     - tests/sizer.rs supply_current_at_125_c_by_hand, with and without the card's coefficient. The sizer reports 2.63 mA at ff_hot_1v89 with the coefficient against 2.14 mA simulated there.
+     - 2
+     - tested; the datasheet's statement is step 5
    * - S1
      - Silicon draws 1.23 times the simulated current at ff, 125 C, low passives and 1.71 V. gm/Id of the fixed-size pair falls and the load drop falls with the diode's rising Vgs, so silicon gain is 0.57 to 0.85 dB below simulation, and the plan's 10.5 dB gives 9.65 to 9.93 dB.
      - high
      - The sizer holds 10 dB plus the loss at its own gm/Id plus 0.5 dB there in simulation, which is 11.1 dB at gm/Id 17 and 11.4 dB at gm/Id 13. The crossing study follows the rule below.
      - The bare-branch runs of gm/Id and load drop. A sizer test of the loss from the device table. The crossing study with the coefficient applied.
      - run, then 2 and 4
-     - run on bare branches, block planned, step 4
+     - run on bare branches; not yet held by the sizer, which holds 10.5 dB only at the locked corners at 1.8 V (schematic: 10.50 dB at ff_hot), so the crossing study of step 4 is expected to miss
    * - S2
      - From 1.9 mA at tt, silicon draws about 3.05 mA at ff, 125 C, low passives and 1.89 V, over the 3 mA row. The supply corner was never run.
      - medium
@@ -124,6 +124,52 @@ The table below holds every finding raised against the mixer's plan. R1 to R11 a
      - The bare-branch run of the reference at that corner. The corner ff_hot_1v89 (ff, 125 C, low passives, 1.89 V) in the project's sign-off configuration, which holds every row there once the benches exist. The quiescent bench of the crossing study at that corner with the coefficient applied.
      - 1, then 4
      - run on bare branches, corner configured in step 1, block planned, step 4
+
+Findings of the sizer step
+--------------------------
+
+These were found while the sizer, the schematic and the benches were built, and are recorded with the same columns.
+
+.. list-table:: Findings of step 2
+   :header-rows: 1
+   :widths: 5 25 7 27 26 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - K1
+     - The kit's fixed-width res_xhigh_po takes mult= only into its mismatch, so an instance with mult=4 simulates as one stripe. A degeneration drawn that way read 207 ohm instead of 52 ohm and cost 5 dB of gain.
+     - high
+     - Every stripe is an instance of its own, as for our own subcircuits.
+     - tests/block_netlist.rs stripes_are_instances_and_no_multiplier_is_used.
+     - tested
+   * - K2
+     - The body of res_xhigh_po turns its resistance negative above several volts, and the reference branch had a false operating point with VTAIL at 43 V and 37 mA of supply at ss and -40 C.
+     - high
+     - A clamp nfet MCL from VTAIL to VDD, off in operation.
+     - The sign-off's operating points at every corner and sample (supply 1.38 to 2.14 mA); the prediction check's tt operating point.
+     - run
+   * - K3
+     - The sizer's gain is 2.5 dB (34 %) above the tt conversion run, while gm and Cgs agree within 1 %. The quad commutes the RF current with about 0.83 of the ideal efficiency even from ideal current sources.
+     - medium
+     - Open. The switching efficiency now solves each switching pair phase by phase from the device table (0.98); the rest of the loss is not modelled.
+     - checks/prediction.py, listed as kunquadsizer:sizer:prediction in signoff/pending.
+     - listed miss
+   * - K4
+     - The sign-off's simulations take about 230 core-minutes, not the plan's 100. The kit's voltage-dependent resistor bodies dominate each step.
+     - medium
+     - None yet. `make check` takes about 45 minutes on 8 cores; on 2 cores it would not end within 60 minutes.
+     - The run times in the note "Sizer and whole-block schematic".
+     - open
+   * - K5
+     - The sizer's area estimate is 22130 um2, over the 20000 um2 row, with 2 pF RF and LO coupling capacitors.
+     - medium
+     - The layout of the whole block decides, with MIM capacitors over the resistors and the bias generator. The sizer warns.
+     - The layout step.
+     - open
 
 Rule for the crossing study
 ---------------------------

@@ -13,7 +13,7 @@ The mixer's matched transistors are drawn as two arrays, each a cell of its own 
 | gm_array | M7 | SA | VTAIL | VSS | 6 | 10 / 0.5 |
 | gm_array | M8 | SB | VTAIL | VSS | 6 | 10 / 0.5 |
 
-The sizes are those of the test input tests/cases/arrays.json, which the sizer will replace. Each quad device has 12 um2 of gate. The tails are 120 um wide, twice the first sizing, so that they run at 6.7 uA per um of width and the VSS drop under them stays below 2 mV (see the figures below). The ports are, in order, IFP_INT IFN_INT LOP LON A B VSS for quad_array and A B RF_GP RF_GN SA SB VTAIL VSS for gm_array. Every bulk is VSS, the substrate.
+The sizes in this note, and every figure below, are those of the test input tests/cases/arrays.json, from the `make check` of commit be10a12. `make` now draws the arrays from the sizer's output, whose sizes and sign-off figures are in the note "Sizer and whole-block schematic", and the same layout checks hold them. Each quad device has 12 um2 of gate. The tails are 120 um wide, twice the first sizing, so that they run at 6.7 uA per um of width and the VSS drop under them stays below 2 mV (see the figures below). The ports are, in order, IFP_INT IFN_INT LOP LON A B VSS for quad_array and A B RF_GP RF_GN SA SB VTAIL VSS for gm_array. Every bulk is VSS, the substrate.
 
 The sizing file also lists, for each array, the DC states that set the current density: the LO held high, held low and balanced for the quad, and the balanced pair for gm_array. Each gives every device's drain current at the worst corner, 1.284 mA a side (ff, 125 C, low passives, 1.89 V with the resistor coefficient, from the bare-branch ratio of 1.605 over 0.8 mA at tt in the note "Resistor temperature coefficient on bare branches"). With the LO held, one device of each switching pair carries the whole side current.
 
