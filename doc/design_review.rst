@@ -51,7 +51,7 @@ The table below holds every finding raised against the mixer's plan. R1 to R11 a
      - The offset budget did not close. Loads of 150 um2 and quad gates of 6 um2 give 17.8 mV at 3 sigma against 15 mV.
      - high
      - Every term adds in power against a 3.5 mV sigma target, with about 500 um2 of body for each load and 12 um2 of gate for each quad device.
-     - tests/sizer.rs offset_terms (the sum in power by hand) and offset_limits_of_the_loads_and_the_quad. The 40-sample quiescent bench on the schematic: 3 sigma from -11.35 to +10.76 mV, sigma 3.68 mV against the sizer's 2.94 mV.
+     - tests/sizer.rs offset_terms (the sum in power against worked figures) and offset_limits_of_the_loads_and_the_quad. The 40-sample quiescent bench on the schematic: 3 sigma from -11.35 to +10.76 mV, sigma 3.68 mV against the sizer's 2.94 mV.
      - 2, again in 4
      - run on the schematic, met with 3.65 mV to spare
    * - R4

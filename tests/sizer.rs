@@ -124,7 +124,7 @@ fn gain_on_stated_figures() {
 
 #[test]
 fn if_coupling_on_stated_figures() {
-    // 5 pF into 50 kohm || 0.5 pF at 4 MHz, worked with complex numbers by hand
+    // 5 pF into 50 kohm || 0.5 pF at 4 MHz, worked out with complex numbers
     let w = 2.0 * PI * 4e6;
     let (r, c, cc) = (50e3, 0.5e-12, 5e-12);
     let d = 1.0 + (w * r * c).powi(2);
