@@ -48,7 +48,7 @@ test-tool:
 	$(CARGO) test --release --locked
 
 test-checks:
-	$(PYTHON) -m pytest -q tests/checks tests/post
+	$(PYTHON) -m pytest -q tests/checks tests/post tests/studies tests/netlists
 
 test-tech:
 	$(PYTHON) -m pytest -q tests/tech

@@ -1,10 +1,13 @@
 Coherent two-tone conversion bench of the Gilbert-cell mixer
-* The RF tones start at t = 0, so the IF port network needs more than 8 of its time constants
-* (r_if_load times the 5 pF coupling and c_if_load, 275 ns) before the 1 us window of the
-* post-processing opens. The run is 3.3 us, the window opens at 2.3 us.
+* The RF tones start at t = 0, and the post-processing fits the decay of the IF port network
+* (about 250 to 310 ns over the corners) together with the tones in the last 1 us. That window
+* opens at 0.65 us, past the two time constants that the fit needs at every corner.
+* The step is held fixed: trtol = 100 keeps the truncation error from shortening it, because a
+* step that floats raises the floor of the IM bins by 40 dB or more.
 
 .param rf_half = {0.5 * sqrt(0.1 * 10 ** (rf_tone_dbm / 10))}
 .param lo_half = {0.5 * lo_vpk_diff}
+.options trtol=100
 
 * SUPPLY
 Vvdd vdd 0 {vdd}
@@ -34,7 +37,8 @@ Vreturn if_return 0 {v_if_load}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 3.3u 0 20p
+tran 50p 1.65u 0 50p
+rusage all
 wrdata conversion.dat v(rfp) v(rfn) v(ifp) v(ifn) v(ifp_int) v(ifn_int)
 .endc
 .end

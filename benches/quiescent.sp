@@ -32,6 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 0.15u 0 20p
+rusage all
 wrdata quiescent.dat v(lop) v(lon) v(ifp) v(ifn) v(ifp_int) v(ifn_int) i(vvdd)
 .endc
 .end

@@ -1,7 +1,7 @@
 Findings against the plan
 =========================
 
-The table below holds every finding raised against the mixer's plan. R1 to R11 are the findings of the plan's review, with its failing cases and estimates. S1 and S2 are two cases raised later against the resistor temperature coefficient, which were run on bare branches in the note "Resistor temperature coefficient on bare branches". For each finding the table gives the failing case, the severity, the fix or the reason for none, the test or run that covers it, and the step of the work in which that test arrives. The matched arrays of step 1 and the sizer, schematic and benches of step 2 are built, so the coverage of later steps is written as what will cover each finding, and the last column says whether anything has run.
+The table below holds every finding raised against the mixer's plan. R1 to R11 are the findings of the plan's review, with its failing cases and estimates. S1 and S2 are two cases raised later against the resistor temperature coefficient, which were run on bare branches in the note "Studies on bare branches". For each finding the table gives the failing case, the severity, the fix or the reason for none, the test or run that covers it, and the step of the work in which that test arrives. The matched arrays of step 1 and the sizer, schematic and benches of step 2 are built, so the coverage of later steps is written as what will cover each finding, and the last column says whether anything has run.
 
 .. list-table:: Steps of the work
    :header-rows: 1
@@ -36,8 +36,8 @@ The table below holds every finding raised against the mixer's plan. R1 to R11 a
    * - R1
      - The conversion bench settled for 0.1 us, under one time constant of the IF port network. The start-up term leaks into the IM bins of the unwindowed FFT, so a true IIP3 of +2 dBm reads -8.5 dBm.
      - high
-     - The window opens after at least 8 time constants of the IF port network. The post-processing prints the empty 2 and 7 MHz bins and voids the run when an IM bin lies within 20 dB of that floor.
-     - tests/post/test_tones.py: tones started from rest through the coupling network return the known IIP3 within 1 dB after 8 time constants and are refused before, an IM bin just above and just below the 20 dB floor limit, unequal IM3 bins in both orders, and the behavioural polynomial mixer of tests/cases/poly_mixer.sp against its hand IIP3 (0.255 against 0.280 dBm). The conversion bench opens its window at 2.3 us, 8.4 time constants. The floor at tt lies 65 dB under the IM3 bins; at a 40 ps step it rose to 24 dB under them.
+     - The post-processing fits the decay of the IF port network together with the tones, from 2 time constants on, and voids the run when an IM3 bin lies within 20 dB of the floor. The plan's floor, the 2 and 7 MHz bins, holds fifth-order products (G6). The floor is the rms of the bins that no product of RF order 7 or less reaches.
+     - tests/post/test_tones.py: known tones with a known decay, a window one step before the rule refused, IM bins 0.1 dB either side of the resolution, unequal IM3 bins in both orders, and the behavioural polynomial mixer of tests/cases/poly_mixer.sp in the short form against its hand IIP3 (within 0.5 dB of +0.28 dBm). The short form at tt lies 0.003 dB of gain and 0.006 dB of IIP3 from the plain transform of a 3.3 us run at 20 ps (note "Conversion and quiescent benches"). The floor lies 60 to 63 dB under the IM3 bins.
      - 2
      - tested; bench run at every corner and 40 samples
    * - R2
@@ -153,17 +153,17 @@ These were found while the sizer, the schematic and the benches were built, and 
      - The sign-off's operating points at every corner and sample (supply 1.38 to 2.14 mA); the prediction check's tt operating point.
      - run
    * - K3
-     - The sizer's gain is 2.5 dB (34 %) above the tt conversion run, while gm and Cgs agree within 1 %. The quad commutes the RF current with about 0.83 of the ideal efficiency even from ideal current sources.
+     - The sizer's gain is 2.5 dB (34 %) above the tt conversion run, while gm and Cgs agree within 1 %. The quad alone commutes the RF current with 0.863 of the ideal efficiency from ideal current sources, against the sizer's 0.982 (G1).
      - medium
      - Open. The switching efficiency now solves each switching pair phase by phase from the device table (0.98); the rest of the loss is not modelled.
-     - checks/prediction.py, listed as kunquadsizer:sizer:prediction in signoff/pending.
+     - checks/prediction.py, listed as kunquadsizer:sizer:prediction in signoff/pending. The quad-alone study in the note "Studies on bare branches".
      - listed miss
    * - K4
      - The sign-off's simulations take about 230 core-minutes, not the plan's 100. The kit's voltage-dependent resistor bodies dominate each step.
      - medium
-     - None yet. `make check` takes about 45 minutes on 8 cores; on 2 cores it would not end within 60 minutes.
-     - The run times in the note "Sizer and whole-block schematic".
-     - open
+     - The short form of the conversion bench at a step held at 50 ps, and one resistor instance for the degeneration (B1).
+     - The run times in the note "Sizer and whole-block schematic", section "Time step and run time".
+     - see B1
    * - K5
      - The sizer's area estimate is 22130 um2, over the 20000 um2 row, with 2 pF RF and LO coupling capacitors.
      - medium
@@ -466,3 +466,73 @@ The fixes of L1 to L4 changed the architecture of the arrays: gates contacted at
      - None. One unit for every array keeps the near and far gate straps of each net balanced in every row, and lowers the LO gate resistance. The area it costs is stated in the note "Matched arrays".
      - None.
      - accepted
+
+Review of the sizer, its benches and the schematic
+--------------------------------------------------
+
+After the sizer landed, a reviewer with no part in it read the sizer, the benches and the post-processing and confirmed faults by runs, beside a quad-alone study, a study of the benches' cost with ngspice's rusage, six design requests simulated at tt and a random draw of 30 mutations (seed 52183, 18 caught). The bench findings (B1, B3, G6, G7) are answered below with their runs. The gain-model findings are the next step of the sizer and stand open.
+
+.. list-table:: Findings of the sizer review
+   :header-rows: 1
+   :widths: 5 25 7 27 26 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - B1
+     - The sign-off took 148 CPU minutes on the schematic, over 60 minutes on 2 cores. One conversion run took 167 CPU s, 87 % of it in the kit's res_xhigh_po bodies.
+     - high
+     - The conversion bench runs 1.65 us at a step held at 50 ps and fits the decay of the IF ports from 0.65 us. KLU is selected for every run through the configuration's [spice] options. The degeneration is one stripe of 200 x 0.36 um instead of four of 50 x 0.36 um, at the same body area, so the schematic holds 22 resistor instances instead of 25.
+     - One conversion run at tt takes 29.9 CPU s and one quiescent run 13.5 s; KLU against Sparse gives the same gain and IIP3 at tt, ss_cold, ff_hot and two samples. ``benches/studies/conversion_forms.py`` and the note "Conversion and quiescent benches". The whole sign-off and the two-core CI run are timed in the note "Sizer and whole-block schematic", section "Time step and run time".
+     - done; two-core time in kunquadsizer:ci:two_cores until recorded
+   * - B1 (extracted block)
+     - With Magic's rc netlists of both arrays in place of M1 to M8, one run of the short conversion bench took 481 CPU s against 34.5 s on the schematic, and one quiescent run 216 s against 13.0 s, so the sign-off's 46 conversion and 46 quiescent runs would take 534 CPU minutes. Magic's capacitance-only netlists with the fingers merged run in the schematic's time, but against the rc netlists they read the gain 0.65 dB high, IIP3 0.72 dB low, the supply current 2.2 % high and the LO-to-IF isolation 52.8 dB high, because they lack the wiring resistance beside the degeneration and under the tails, and the imbalance of the two sides.
+     - high
+     - The block's benches simulate the arrays lumped by benches/netlists/lump_wiring.py from Magic's rc netlists, with the fingers of each device merged into one instance and each net's wiring resistance reduced to the resistance matrix of the mean finger drops at each device terminal. The lumped arrays hold 8 devices, 38 resistors and all 890.51 fF of Magic's wiring capacitance, and at tt they are within 0.012 dB of gain, 0.025 dB of IIP3, 0.001 % of supply current and 0.17 dB of isolation of the rc netlists. A conversion run takes 35.0 CPU s and a quiescent run 13.6 s, about 37 CPU minutes for the 46 and 46 runs.
+     - The tt conversion and quiescent runs of the schematic, the rc, capacitance-only and lumped netlists in the note "Matched arrays", section "Netlist of the block's benches", with benches/post/tones.py and quiescent.py. signoff's pex with the lumped netlists as the arrays' own extraction, which matches them to the schematic. tests/netlists for both netlist writers.
+     - measured at tt; other corners and the configuration's ``extracted`` entries are step 3
+   * - B2
+     - The device table starts at a drain voltage of 0.2 V and stops at 0.4 V, so a gm/Id 20 request is refused at 0.199 V and the quad at 0.47 V is read off the grid.
+     - low
+     - Open, with the sizer's gain model.
+     - None yet.
+     - open
+   * - B3
+     - The quad-alone figures of the sizer note (0.833, 0.95, 0.81 at a 1.2 V LO) came from no committed deck and did not repeat (0.866, 0.982, 0.931).
+     - medium
+     - benches/studies/quad_alone.sp with its driver benches/studies/quad_alone.py, and the sizer note's figures taken from it: 0.863 with the locked LO, 0.978 with the drains held, 0.929 at a 1.2 V LO, and the quad's IF conductance of 126 uS, which accounts for the loss within 1 %.
+     - ``python3 benches/studies/quad_alone.py --scratch FOLDER`` (note "Studies on bare branches", section "Quad alone"); tests/studies/test_quad_alone.py against a synthetic record and a square-wave commutator.
+     - done
+   * - G1 to G5
+     - The gain model lacks the quad's output conductance (0.866 against 0.98) and the pair's gds, is compared at tt only (+34 % at tt, +61 % at ff_hot), compares the table's Cgs with ngspice itself, and holds headroom at ss and -40 C only (0.040 V on the tails at ff_hot with 8 tail units).
+     - high to medium
+     - Open, the next step of the sizer.
+     - checks/prediction.py at tt, with kunquadsizer:sizer:prediction listed.
+     - open
+   * - G6
+     - The floor bins at 2 and 7 MHz read fifth-order products (3 x 914 - 2 x 915 - 910 = 2 MHz), so IIP2 was left unprinted wherever IM2 lay within 20 dB of IM5.
+     - medium
+     - The floor is the rms of the bins up to 100 MHz that no product of RF order 7 or less reaches (36 to 100 MHz), and each IM bin is also held above half of what solving the decay's time constant moved it.
+     - tests/post/test_tones.py test_im2_over_the_true_floor_resolves_with_im5_present, with fifth-order products 30 dB above the floor and IM2 0.1 dB either side of 20 dB over it. The sign-off resolves IIP2 in 33 of 40 samples (median +59.7 dBm), against 13 before.
+     - done
+   * - G7
+     - The settling rule took the typical coupling capacitor. At ss, C_IF is 5.60 pF and 8 time constants end at 2.50 us, after the window opened at 2.3 us.
+     - low
+     - The time constant comes from the corner's own coupling capacitor and load resistor, from the sizing file's corner, and the fit needs 2 of them (0.625 us at ss, the window opens at 0.65 us).
+     - tests/post/test_tones.py test_the_corner_sets_the_time_constant. The 3.3 us plain form at ss_cold is refused by the same rule in ``benches/studies/conversion_forms.py``.
+     - done
+   * - M05 to M28
+     - Mutants that no test caught: the LO-port load sign, a clamped drain voltage, a solver loop that never stops early, a zero headroom margin refused, a renamed tt corner, the area sum, the replica and tail current figures, a missing number read, two current-density port cases.
+     - medium to low
+     - Open, with the sizer's gain model.
+     - None yet.
+     - open
+   * - X1
+     - Found while the block's bench netlist was measured. In the rc-extracted arrays, the sources of M3, M4 and M6 on B and SB see 0.39 ohm more mean wiring drop than their partners on A and SA, and the tail's drains on SB 0.18 ohm more than on SA. With the arrays in the schematic this gives about 0.54 mV of IF offset and sets the LO-to-IF isolation at 73 dB at tt. checks/pair_balance.py holds capacitance only and does not see it.
+     - medium
+     - Open for the whole-block layout, which will redraw the array wiring; a resistance balance of the matched pairs belongs with the pair balance check there.
+     - The rc and lumped runs in the note "Matched arrays", section "Netlist of the block's benches".
+     - open

@@ -58,6 +58,8 @@ pub struct Prediction {
     pub lo_input_ff: f64,
     pub lo_port_ff: f64,
     pub lo_drive_ma: f64,
+    /// IF coupling capacitor at the corner's passives
+    pub if_coupling_pf: f64,
     pub tones: Vec<Tone>,
     pub gain_int_db: f64,
     pub gain_db: f64,
@@ -318,6 +320,7 @@ pub fn corner(
         lo_input_ff,
         lo_port_ff: lo_port_f * 1e15,
         lo_drive_ma,
+        if_coupling_pf: coupling_f * 1e12,
         tones,
         gain_int_db,
         gain_db,

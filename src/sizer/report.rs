@@ -274,6 +274,7 @@ pub fn corners(predictions: &[Prediction]) -> Value {
                     "gm_over_id": round(p.pair_gm_over_id),
                     "quad_gm_over_id": round(p.quad_gm_over_id),
                     "lo_gate_vpk": round(p.lo_gate_vpk),
+                    "if_coupling_pf": round(p.if_coupling_pf),
                     "eta": round(p.efficiency),
                     "d_deg": round(p.degeneration),
                     "tones": tones,

@@ -5,6 +5,7 @@ Behavioural polynomial mixer for the conversion post-processing test
 .param f_lo=910e6 f_rf1=914e6 f_rf2=915e6 rf_tone_dbm=-30
 .param r_if_load=50e3 c_if_load=0.5e-12 v_if_load=0.9
 .param a1=8 a3=-100 c_couple=5e-12 v_if_int=1.3
+.options trtol=100
 .param rf_half={0.5 * sqrt(0.1 * 10 ** (rf_tone_dbm / 10))}
 
 * RF TWO TONES, DIFFERENTIAL
@@ -31,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 20 ps keeps the loss of the RF tones in the resampling near 0.01 dB, and 50 ps reads 0.07 dB
-tran 20p 3.3u 0 20p
+tran 50p 1.65u 0 50p
 wrdata conversion.dat v(rfp) v(rfn) v(ifp) v(ifn) v(ifp_int) v(ifn_int)
 .endc
 .end

@@ -28,9 +28,9 @@ def parse(output):
     return lines, figures
 
 
-def write(path, time, columns):
+def write(path, time, columns, digits=8):
     data = np.column_stack([time, *columns.values()])
-    row = " ".join(["%.8e"] * data.shape[1]) + "\n"
+    row = " ".join([f"%.{digits}e"] * data.shape[1]) + "\n"
     Path(path).write_text(" ".join(["time", *columns]) + "\n" + (row * len(data)) % tuple(data.ravel()))
     return path
 

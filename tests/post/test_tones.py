@@ -14,67 +14,58 @@ ROOT = Path(__file__).resolve().parents[2]
 # LOCKED CONDITIONS
 F_LO, F_RF1, F_RF2 = 910e6, 914e6, 915e6
 R_LOAD, C_LOAD = 50e3, 0.5e-12
-C_COUPLE = 5e-12
-TAU = R_LOAD * (C_COUPLE + C_LOAD)
-SETTLED = 8 * TAU
-END = SETTLED + 1.1e-6
 OPTIONS = ("--f-lo", F_LO, "--f-rf1", F_RF1, "--f-rf2", F_RF2, "--r-if-load", R_LOAD, "--c-if-load", C_LOAD)
+
+# CORNER OF THE TEST SIZING
+C_COUPLE, R_SOURCE = 5e-12, 1000.0
+TAU = R_LOAD * (C_COUPLE + C_LOAD) + R_SOURCE * C_COUPLE
+STEP = 50e-12
+END = 1.65e-6
+RULE_END = 1e-6 + 2 * TAU
 
 # BINS IN HZ
 IF_TONES = (4e6, 5e6)
 IM3 = (3e6, 6e6)
 IM2 = 1e6
-FLOOR = (2e6, 7e6)
+IM5 = (2e6, 7e6)
+FLOOR_MHZ = range(36, 101)
 
 # RECORD CONTENT IN V PEAK, DIFFERENTIAL
 RF = (0.010, 0.012)
 PORT_GAIN = 0.9
-BALANCED = {4e6: 0.04, 5e6: 0.05, 3e6: 2e-5, 6e6: 3e-5, 1e6: 1e-5, 2e6: 1e-7, 7e6: 2e-7}
+FLOOR = 1e-8
+NOISE = 1e-8    # V rms, about the residual of a 20 ps run at tt
+BALANCED = {4e6: 0.04, 5e6: 0.05, 3e6: 2e-5, 6e6: 3e-5, 1e6: 1e-5, 2e6: 1e-6, 7e6: 2e-6, 13e6: 1e-5}
+DECAY = 1e-4
 
 
 def phase(frequency):
     return 1e-7 * frequency
 
 
-def tone_sum(time, tones, phases=phase):
-    return sum(amplitude * np.cos(2 * np.pi * frequency * time + phases(frequency))
+def tone_sum(time, tones):
+    return sum(amplitude * np.cos(2 * np.pi * frequency * time + phase(frequency))
                for frequency, amplitude in tones.items())
 
 
-# Tones switched on at t = 0 into the coupling capacitor and the load, both at rest. The port jumps by
-# the capacitive divider's share of the internal step, and the rest of the difference decays with TAU.
-def through_network(time, tones, phases):
-    divider = C_COUPLE / (C_COUPLE + C_LOAD)
-    port = np.zeros_like(time)
-    for frequency, amplitude in tones.items():
-        response = divider * 2j * np.pi * frequency * TAU / (1 + 2j * np.pi * frequency * TAU)
-        start = amplitude * np.exp(1j * phases(frequency))
-        port += np.real(start * response * np.exp(2j * np.pi * frequency * time))
-        port += (divider * start.real - (start * response).real) * np.exp(-time / TAU)
-    return port
-
-
-def gain_at(frequency):
-    divider = C_COUPLE / (C_COUPLE + C_LOAD)
-    omega_tau = 2 * np.pi * frequency * TAU
-    return divider * omega_tau / math.hypot(1, omega_tau)
+def floor_lines(time, level=FLOOR):
+    return sum(level * np.cos(2 * np.pi * mhz * 1e6 * time + 0.7 * mhz) for mhz in FLOOR_MHZ)
 
 
 def expected(tones, rf=RF, gain=PORT_GAIN):
     fundamental = gain * np.mean([tones[frequency] for frequency in IF_TONES])
     pin = 10 * math.log10(np.mean(np.square(rf)) / 100 / 1e-3)
     im3 = gain * max(tones[frequency] for frequency in IM3)
-    im2 = gain * tones[IM2]
     return {
         "gain_db": 20 * math.log10(fundamental / np.mean(rf)),
         "gain_int_db": 20 * math.log10(fundamental / gain / np.mean(rf)),
         "coupling_loss_db": -20 * math.log10(gain),
         "pin_dbm": pin,
         "iip3_dbm": pin + 10 * math.log10(fundamental / im3),
-        "iip2_dbm": pin + 20 * math.log10(fundamental / im2),
+        "iip2_dbm": pin + 20 * math.log10(fundamental / (gain * tones[IM2])),
         "im3_dbv": 20 * math.log10(im3),
-        "im2_dbv": 20 * math.log10(im2),
-        "floor_dbv": 20 * math.log10(gain * max(tones[frequency] for frequency in FLOOR)),
+        "im2_dbv": 20 * math.log10(gain * tones[IM2]),
+        "floor_dbv": 20 * math.log10(FLOOR),
     }
 
 
@@ -82,7 +73,9 @@ def expected(tones, rf=RF, gain=PORT_GAIN):
 def sizing(tmp_path):
     def write(content=None):
         path = tmp_path / "sizing.json"
-        content = {"passives": {"if_coupling": {"capacitance_pf": C_COUPLE * 1e12}}} if content is None else content
+        if content is None:
+            content = {"corners": [{"name": "tt", "if_coupling_pf": C_COUPLE * 1e12, "load_ohm": R_SOURCE},
+                                   {"name": "ss_cold", "if_coupling_pf": 5.6, "load_ohm": 1300.0}]}
         path.write_text(json.dumps(content))
         return path
 
@@ -91,16 +84,21 @@ def sizing(tmp_path):
 
 @pytest.fixture
 def conversion(tmp_path, write_record, steps):
-    def build(tones=BALANCED, rf=RF, end=END, network=False, phases=phase, names=None, precise=True):
-        # steps of 6 to 18 ps take 0.004 dB off the RF tones in the resampling, and 25 to 75 ps take 0.08 dB
-        shortest, longest = (6e-12, 18e-12) if precise else (25e-12, 75e-12)
-        fine_from = max(0.0, end - 1e-6 - 20e-9)
-        time = steps(fine_from, end, shortest, longest, seed=4)
-        if fine_from > 0:
-            time = np.concatenate([steps(0.0, fine_from, 0.5e-9, 1.5e-9, seed=3)[:-1], time])
+    def build(tones=BALANCED, rf=RF, end=END, decays=((DECAY, TAU),), extra=None, names=None, ragged=False,
+              offset=0.013e-12, floor=FLOOR, noise=NOISE):
+        if ragged:
+            time = steps(0.0, end, 25e-12, 75e-12, seed=4)
+        else:
+            time = np.append(offset + STEP * np.arange(int((end - offset) / STEP) + 1), end)
+            time = time[np.concatenate([np.diff(time) > 1e-15, [True]])]
         rf_difference = rf[0] * np.cos(2 * np.pi * F_RF1 * time + 0.3) + rf[1] * np.cos(2 * np.pi * F_RF2 * time + 1.1)
-        internal = tone_sum(time, tones, phases)
-        port = through_network(time, tones, phases) if network else PORT_GAIN * internal
+        internal = tone_sum(time, tones)
+        port = PORT_GAIN * internal + floor_lines(time, floor) + noise * np.random.default_rng(7).standard_normal(len(time))
+        for amplitude, tau in decays:
+            port = port + amplitude * np.exp(-time / tau)
+            internal = internal + 0.02 * amplitude * np.exp(-time / tau)
+        if extra is not None:
+            port = port + extra(time)
         columns = {
             "V(RFP)": 0.5 * rf_difference,
             "V(RFN)": -0.5 * rf_difference,
@@ -111,158 +109,239 @@ def conversion(tmp_path, write_record, steps):
         }
         if names is not None:
             columns = dict(zip(names, columns.values()))
-        return write_record(tmp_path / "conversion.dat", time, columns)
+        # ngspice writes 11 digits, and 9 put the rounding of the IF columns into the IM bins
+        return write_record(tmp_path / "conversion.dat", time, columns, digits=11)
 
     return build
 
 
-def floor_plus(decibels, tones=BALANCED):
-    return max(tones[frequency] for frequency in FLOOR) * 10 ** (decibels / 20)
+def post(run_post, tones, sizing, *extra):
+    return run_post(tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt", *extra)
 
 
 # FIGURES
 @pytest.mark.parametrize("rf", [RF, (0.02, 0.015)])
-def test_known_amplitudes_give_known_figures(tones, run_post, conversion, sizing, rf):
+def test_known_tones_and_decay_give_known_figures(tones, run_post, conversion, sizing, rf):
     conversion(rf=rf)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+    code, lines, figures = post(run_post, tones, sizing)
     assert code == 0, lines
     for name, value in expected(BALANCED, rf).items():
-        assert figures[name] == pytest.approx(value, abs=0.01), name
-    assert figures["settle_us"] == pytest.approx((END - 1e-6) * 1e6)
-    assert figures["tau_ns"] == pytest.approx(TAU * 1e9)
+        assert figures[name] == pytest.approx(value, abs=0.02), name
+    assert figures["settle_us"] == pytest.approx(END * 1e6 - 1)
+    assert figures["network_tau_ns"] == pytest.approx(TAU * 1e9)
+    assert figures["tau_ns"] == pytest.approx(TAU * 1e9, rel=1e-3)
     assert not [line for line in lines if line.startswith(("note:", "error:"))]
 
 
-def test_vector_names_match_in_any_case(tones, run_post, conversion, sizing):
-    conversion(names=["v(rfp)", "V(rfn)", "v(IFP)", "V(Ifn)", "v(ifp_int)", "V(IFN_int)"], precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+def test_the_time_constant_by_hand(tones):
+    values = {"r_if_load": 50e3, "c_if_load": 0.5e-12}
+    # 50 kohm x (5.596 + 0.5) pF + 1350 ohm x 5.596 pF
+    assert tones.time_constant(5.596e-12, 1350.0, values) == pytest.approx(304.8e-9 + 7.5546e-9, rel=1e-4)
+
+
+def test_the_decay_is_taken_out_where_the_plain_transform_is_not(tones, run_post, conversion, sizing,
+                                                                records_module):
+    path = conversion(decays=((2e-3, TAU),))
+    code, lines, figures = post(run_post, tones, sizing)
     assert code == 0, lines
-    assert figures["gain_db"] == pytest.approx(expected(BALANCED)["gain_db"], abs=0.2)
+    assert figures["iip2_dbm"] == pytest.approx(expected(BALANCED)["iip2_dbm"], abs=0.05)
+
+    # the plain transform of the same window reads the decay's share of the IM2 bin
+    time, columns = records_module.read_record(path, ["v(ifp)", "v(ifn)"])
+    port = records_module.resample(time, columns["v(ifp)"] - columns["v(ifn)"], END - 1e-6, STEP, 20000)
+    plain = records_module.amplitude(port, STEP, IM2)
+    assert abs(20 * math.log10(plain / (PORT_GAIN * BALANCED[IM2]))) > 3
 
 
-def test_parameters_come_from_the_environment_after_the_command_line(tones, run_post, conversion, sizing,
-                                                                      monkeypatch):
-    conversion(precise=False)
+def test_a_ragged_record_reads_the_same(tones, run_post, conversion, sizing):
+    conversion(ragged=True)
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    for name in ("gain_db", "iip3_dbm", "pin_dbm"):
+        assert figures[name] == pytest.approx(expected(BALANCED)[name], abs=0.02), name
+
+
+def test_vector_names_match_in_any_case(tones, run_post, conversion, sizing):
+    conversion(names=["v(rfp)", "V(rfn)", "v(IFP)", "V(Ifn)", "v(ifp_int)", "V(IFN_int)"])
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    assert figures["gain_db"] == pytest.approx(expected(BALANCED)["gain_db"], abs=0.01)
+
+
+def test_parameters_and_corner_come_from_the_environment_after_the_command_line(tones, run_post, conversion,
+                                                                               sizing, monkeypatch):
+    conversion()
     monkeypatch.setenv("SIGNOFF_F_LO", str(F_LO))
     monkeypatch.setenv("SIGNOFF_F_RF1", str(F_RF1))
     monkeypatch.setenv("SIGNOFF_F_RF2", "not a number")
     monkeypatch.setenv("SIGNOFF_R_IF_LOAD", str(R_LOAD))
     monkeypatch.setenv("SIGNOFF_C_IF_LOAD", str(C_LOAD))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     code, lines, figures = run_post(tones, "--f-rf2", F_RF2, "--sizing", sizing())
     assert code == 0, lines
-    assert figures["iip3_dbm"] == pytest.approx(expected(BALANCED)["iip3_dbm"], abs=0.2)
+    assert figures["iip3_dbm"] == pytest.approx(expected(BALANCED)["iip3_dbm"], abs=0.01)
 
     code, lines, figures = run_post(tones, "--sizing", sizing())
     assert code == 1
     assert lines == ["error: parameter f_rf2 from SIGNOFF_F_RF2 is not a number: 'not a number'"]
 
 
-# SETTLING THROUGH THE IF COUPLING NETWORK
-# IM3 64 dB under the IF tones at -30 dBm, so the intercept is +2 dBm at IFP_INT - IFN_INT
-def network_tones():
-    return {4e6: 0.04, 5e6: 0.04, 3e6: 2.5e-5, 6e6: 2.5e-5, 1e6: 1e-6, 2e6: 1e-8, 7e6: 1e-8}
-
-
-def network_iip3(tones):
-    fundamental = np.mean([gain_at(frequency) * tones[frequency] for frequency in IF_TONES])
-    im3 = max(gain_at(frequency) * tones[frequency] for frequency in IM3)
-    return -30 + 10 * math.log10(fundamental / im3)
-
-
-def sine_start(frequency):
-    return -np.pi / 2
-
-
-def test_tones_from_rest_read_the_known_intercept_once_settled(tones, run_post, conversion, sizing):
-    conversion(tones=network_tones(), rf=(0.01, 0.01), network=True, phases=sine_start, precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+def test_the_corner_sets_the_time_constant(tones, run_post, conversion, sizing):
+    slow = R_LOAD * (5.6e-12 + C_LOAD) + 1300 * 5.6e-12
+    conversion(end=1.7e-6, decays=((DECAY, slow),))
+    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing(), "--corner", "ss_cold")
     assert code == 0, lines
-    assert figures["iip3_dbm"] == pytest.approx(network_iip3(network_tones()), abs=1.0)
-    assert figures["coupling_loss_db"] == pytest.approx(-20 * math.log10(gain_at(4.5e6)), abs=0.01)
+    assert figures["network_tau_ns"] == pytest.approx(slow * 1e9)
+    assert figures["tau_ns"] == pytest.approx(slow * 1e9, rel=1e-3)
+
+    # the same record read with the typical corner's time constant
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 1 and "does not explain" in lines[0], lines
 
 
-def test_a_window_that_opens_before_eight_time_constants_is_refused(tones, run_post, conversion, sizing,
-                                                                    records_module):
-    path = conversion(tones=network_tones(), rf=(0.01, 0.01), end=1.1e-6, network=True, phases=sine_start,
-                      precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
-    assert code == 1
-    assert figures == {}
-    assert len(lines) == 1 and lines[0].startswith("error: window opens at 0.1000 us, before 8 time constants")
-
-    # the start-up term of this early window moves the intercept by more than the 1 dB held above
-    time, columns = records_module.read_record(path, ["v(ifp)", "v(ifn)"])
-    step = 50e-12
-    port = records_module.resample(time, columns["v(ifp)"] - columns["v(ifn)"], 0.1e-6, step, 20000)
-    fundamental = np.mean([records_module.amplitude(port, step, frequency) for frequency in IF_TONES])
-    im3 = max(records_module.amplitude(port, step, frequency) for frequency in IM3)
-    assert abs(-30 + 10 * math.log10(fundamental / im3) - network_iip3(network_tones())) > 1.0
-
-
-@pytest.mark.parametrize("margin_ns, passes", [(-1, False), (1, True)])
-def test_settling_limit(tones, run_post, conversion, sizing, margin_ns, passes):
-    conversion(end=SETTLED + 1e-6 + margin_ns * 1e-9, precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+# WINDOW RULE
+@pytest.mark.parametrize("steps_late, passes", [(-1, False), (0, True)])
+def test_window_at_the_rule(tones, run_post, conversion, sizing, steps_late, passes):
+    conversion(end=RULE_END + steps_late * STEP + 1e-15)
+    code, lines, figures = post(run_post, tones, sizing)
     assert (code == 0) == passes, lines
-    assert ("iip3_dbm" in figures) == passes
+    if not passes:
+        assert len(lines) == 1 and lines[0].startswith("error: window opens at") and "before 2 time constants" in lines[0]
+
+
+def test_the_plain_transform_waits_eight_time_constants(tones, run_post, conversion, sizing):
+    conversion()
+    code, lines, figures = post(run_post, tones, sizing, "--plain")
+    assert code == 1
+    assert lines[0].startswith("error: window opens at 0.6500 us, before 8 time constants")
+
+    conversion(end=8 * TAU + 1e-6 + STEP, decays=())
+    code, lines, figures = post(run_post, tones, sizing, "--plain")
+    assert code == 0, lines
+    assert figures["iip3_dbm"] == pytest.approx(expected(BALANCED)["iip3_dbm"], abs=0.01)
+
+
+# WHAT THE MODEL LACKS
+def second_decay(size, second_tau):
+    """A second decay, size times the first at the window's start."""
+    return ((DECAY, TAU), (size * DECAY * math.exp(0.65e-6 / second_tau - 0.65e-6 / TAU), second_tau))
+
+
+@pytest.mark.parametrize("size, second_tau", [(1, 0.5 * TAU), (10, 0.5 * TAU), (0.1, 3 * TAU), (1, 3 * TAU),
+                                              (10, 3 * TAU)])
+def test_a_second_time_constant_is_refused(tones, run_post, conversion, sizing, size, second_tau):
+    conversion(decays=second_decay(size, second_tau))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 1, lines
+    assert figures == {}
+    assert len(lines) == 1 and "the network does not explain" in lines[0]
+
+
+def test_a_small_faster_second_time_constant_leaves_the_figures(tones, run_post, conversion, sizing):
+    conversion(decays=second_decay(0.1, 0.5 * TAU))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    for name in ("gain_db", "iip3_dbm", "iip2_dbm"):
+        assert figures[name] == pytest.approx(expected(BALANCED)[name], abs=0.05), name
+
+
+def test_one_time_constant_of_any_size_is_taken(tones, run_post, conversion, sizing):
+    conversion(decays=((1e-2, TAU),))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    assert figures["gain_db"] == pytest.approx(expected(BALANCED)["gain_db"], abs=0.01)
+    assert figures["iip2_dbm"] == pytest.approx(expected(BALANCED)["iip2_dbm"], abs=0.05)
+    assert figures["tau_ns"] == pytest.approx(TAU * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("off", [0.97, 1.04])
+def test_a_time_constant_off_the_networks_is_solved(tones, run_post, conversion, sizing, off):
+    conversion(decays=((1e-3, off * TAU),))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    assert figures["tau_ns"] == pytest.approx(off * TAU * 1e9, rel=1e-3)
+    assert figures["iip3_dbm"] == pytest.approx(expected(BALANCED)["iip3_dbm"], abs=0.01)
+
+
+@pytest.mark.parametrize("where_mhz", [40, 90])
+def test_an_unlisted_line_among_the_floor_bins_is_noted(tones, run_post, conversion, sizing, where_mhz):
+    conversion(extra=lambda time: 1e-6 * np.cos(2 * np.pi * where_mhz * 1e6 * time))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    notes = [line for line in lines if line.startswith("note: the floor bin")]
+    assert len(notes) == 1 and f"at {where_mhz} MHz" in notes[0]
+    # the line raises the floor that the products are judged against
+    assert figures["floor_dbv"] > 20 * math.log10(FLOOR) + 20
+
+
+def test_an_unlisted_tone_off_the_bins_raises_the_floor(tones, run_post, conversion, sizing):
+    conversion(extra=lambda time: 1e-5 * np.cos(2 * np.pi * 4.5e6 * time))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert figures.get("floor_dbv", 0) > 20 * math.log10(FLOOR) + 10 or code == 1, lines
 
 
 # FLOOR
+def test_the_floor_bins_skip_every_product_up_to_seventh_order(tones):
+    bins = tones.floor_bins({"f_lo": F_LO, "f_rf1": F_RF1, "f_rf2": F_RF2})
+    assert bins == list(FLOOR_MHZ)
+    # 3 x 914 - 2 x 915 - 910 = 2 MHz, a fifth-order product
+    assert 2 not in bins and 7 not in bins
+
+
 @pytest.mark.parametrize("frequency", IM3)
 @pytest.mark.parametrize("margin_db, passes", [(20.1, True), (19.9, False)])
 def test_im3_bin_near_the_floor_voids_the_run(tones, run_post, conversion, sizing, frequency, margin_db, passes):
     content = dict(BALANCED)
-    content[frequency] = floor_plus(margin_db)
-    conversion(tones=content, precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+    content[frequency] = FLOOR * 10 ** (margin_db / 20) / PORT_GAIN
+    conversion(tones=content, decays=())
+    code, lines, figures = post(run_post, tones, sizing)
     if passes:
         assert code == 0, lines
-        assert figures["iip3_dbm"] == pytest.approx(expected(content)["iip3_dbm"], abs=0.1)
+        assert figures["iip3_dbm"] == pytest.approx(expected(content)["iip3_dbm"], abs=0.05)
     else:
         assert code == 1
         assert figures == {}
-        assert lines == [line for line in lines if line.startswith("error: IM3 bin at")]
-        assert len(lines) == 1 and f"{frequency / 1e6:g} MHz" in lines[0]
+        assert len(lines) == 1 and lines[0].startswith("error: IM3 bin at") and f"{frequency / 1e6:g} MHz" in lines[0]
 
 
 @pytest.mark.parametrize("margin_db, resolved", [(20.1, True), (19.9, False)])
-def test_im2_bin_near_the_floor_leaves_out_the_iip2_figure(tones, run_post, conversion, sizing, margin_db, resolved):
+def test_im2_over_the_true_floor_resolves_with_im5_present(tones, run_post, conversion, sizing, margin_db, resolved):
     content = dict(BALANCED)
-    content[IM2] = floor_plus(margin_db)
-    conversion(tones=content, precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+    content[IM2] = FLOOR * 10 ** (margin_db / 20) / PORT_GAIN
+    # fifth-order products 30 dB above the floor, where the bins at 2 and 7 MHz used to be the floor
+    content[2e6] = content[7e6] = FLOOR * 10 ** (30 / 20) / PORT_GAIN
+    conversion(tones=content, decays=())
+    code, lines, figures = post(run_post, tones, sizing)
     assert code == 0, lines
     notes = [line for line in lines if line.startswith("note:")]
-    assert figures["iip3_dbm"] == pytest.approx(expected(content)["iip3_dbm"], abs=0.1)
     if resolved:
-        assert figures["iip2_dbm"] == pytest.approx(expected(content)["iip2_dbm"], abs=0.1)
+        assert figures["iip2_dbm"] == pytest.approx(expected(content)["iip2_dbm"], abs=0.05)
         assert notes == []
     else:
         assert "iip2_dbm" not in figures
         assert notes == [f"note: iip2_dbm unresolved, IM2 bin {margin_db:.1f} dB above the floor"]
 
 
+def test_im2_within_what_the_time_constant_moves_is_unresolved(tones, run_post, conversion, sizing):
+    conversion(decays=((1e-2, 1.03 * TAU),))
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    assert "iip2_dbm" not in figures
+    assert figures["im2_floor_dbv"] > figures["floor_dbv"] + 20
+    assert [line for line in lines if line.startswith("note: iip2_dbm unresolved")]
+
+
 @pytest.mark.parametrize("low, high", [(2e-5, 4e-5), (4e-5, 2e-5)])
 def test_the_larger_im3_bin_sets_the_intercept(tones, run_post, conversion, sizing, low, high):
     content = dict(BALANCED)
     content[IM3[0]], content[IM3[1]] = low, high
-    conversion(tones=content, precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
+    conversion(tones=content)
+    code, lines, figures = post(run_post, tones, sizing)
     assert code == 0, lines
     worse = dict(BALANCED)
     worse[IM3[0]] = worse[IM3[1]] = 4e-5
-    assert figures["iip3_dbm"] == pytest.approx(expected(worse)["iip3_dbm"], abs=0.1)
+    assert figures["iip3_dbm"] == pytest.approx(expected(worse)["iip3_dbm"], abs=0.01)
     assert figures["im3_dbv"] == pytest.approx(20 * math.log10(PORT_GAIN * 4e-5), abs=0.01)
-
-
-@pytest.mark.parametrize("low, high", [(1e-7, 3e-7), (3e-7, 1e-7)])
-def test_the_larger_floor_bin_is_the_floor(tones, run_post, conversion, sizing, low, high):
-    content = dict(BALANCED)
-    content[FLOOR[0]], content[FLOOR[1]] = low, high
-    conversion(tones=content, precise=False)
-    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing())
-    assert code == 0, lines
-    assert figures["floor_dbv"] == pytest.approx(20 * math.log10(PORT_GAIN * 3e-7), abs=0.01)
 
 
 # REFUSED INPUTS
@@ -275,106 +354,118 @@ def refused(run_post, tones, *argv):
 
 
 def test_missing_record(tones, run_post, sizing):
-    assert "cannot read record" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    assert "cannot read record" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
 
 
 def test_truncated_record(tones, run_post, conversion, sizing):
-    path = conversion(precise=False)
+    path = conversion()
     text = path.read_text()
     path.write_text(text[: len(text) - 5])
-    message = refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    message = refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
     assert message.endswith("ends inside a row, so it is truncated")
 
 
 def test_record_cut_inside_a_row_with_its_newline(tones, run_post, conversion, sizing):
-    path = conversion(precise=False)
+    path = conversion()
     text = path.read_text()
     path.write_text(text[: len(text) - 40] + "\n")
-    assert "garbled row" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    assert "garbled row" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
 
 
 @pytest.mark.parametrize("damage, says", [("1.2.3e-01", "garbled row"), ("nan", "not finite"), ("0,5", "garbled row")])
 def test_garbled_record(tones, run_post, conversion, sizing, damage, says):
-    path = conversion(precise=False)
+    path = conversion()
     lines = path.read_text().splitlines(keepends=True)
     fields = lines[5000].split()
     fields[3] = damage
     lines[5000] = " ".join(fields) + "\n"
     path.write_text("".join(lines))
-    assert says in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    assert says in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
 
 
 def test_time_that_does_not_increase(tones, run_post, conversion, sizing):
-    path = conversion(precise=False)
+    path = conversion()
     lines = path.read_text().splitlines(keepends=True)
     lines[5001] = lines[5000]
     path.write_text("".join(lines))
-    assert "does not increase at data row 5001" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    assert "does not increase at data row 5001" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(),
+                                                           "--corner", "tt")
 
 
 def test_record_without_a_header(tones, run_post, conversion, sizing):
-    path = conversion(precise=False)
+    path = conversion()
     path.write_text(path.read_text().split("\n", 1)[1])
-    assert "no header line" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    assert "no header line" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
 
 
 def test_missing_vector(tones, run_post, conversion, sizing):
-    conversion(names=["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(ifp_int)", "v(ifn_internal)"], precise=False)
-    assert "lacks the vectors v(ifn_int)" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    conversion(names=["v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(ifp_int)", "v(ifn_internal)"])
+    assert "lacks the vectors v(ifn_int)" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
 
 
 def test_record_shorter_than_the_window(tones, run_post, conversion, sizing):
-    conversion(end=0.9e-6 + 20e-9, precise=False)
-    assert "shorter than the 1 us window" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    conversion(end=0.9e-6 + 20e-9)
+    assert "shorter than the 1 us window" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt")
 
 
 @pytest.mark.parametrize("left_out", range(0, len(OPTIONS), 2))
 def test_missing_parameter(tones, run_post, conversion, sizing, left_out):
-    conversion(precise=False)
+    conversion()
     options = OPTIONS[:left_out] + OPTIONS[left_out + 2:]
     name = OPTIONS[left_out][2:].replace("-", "_")
-    message = refused(run_post, tones, *options, "--sizing", sizing())
+    message = refused(run_post, tones, *options, "--sizing", sizing(), "--corner", "tt")
     assert message == f"error: parameter {name} is missing, give {OPTIONS[left_out]} or set SIGNOFF_{name.upper()}"
 
 
-@pytest.mark.parametrize("content", [
-    {"passives": {"if_coupling": {}}},
-    {"passives": {}},
-    {"arrays": []},
-    {"passives": {"if_coupling": {"capacitance_pf": "5"}}},
-    {"passives": {"if_coupling": {"capacitance_pf": 0}}},
+def test_missing_corner(tones, run_post, conversion, sizing):
+    conversion()
+    assert "the corner is missing" in refused(run_post, tones, *OPTIONS, "--sizing", sizing())
+    assert "corners named 'ff_hot'" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "ff_hot")
+
+
+@pytest.mark.parametrize("content, says", [
+    ({"passives": {}}, "has no corners"),
+    ({"corners": {}}, "has no corners"),
+    ({"corners": [{"name": "tt", "load_ohm": 1000.0}]}, "if_coupling_pf"),
+    ({"corners": [{"name": "tt", "if_coupling_pf": "5", "load_ohm": 1000.0}]}, "if_coupling_pf"),
+    ({"corners": [{"name": "tt", "if_coupling_pf": 0, "load_ohm": 1000.0}]}, "if_coupling_pf"),
+    ({"corners": [{"name": "tt", "if_coupling_pf": 5.0, "load_ohm": -1.0}]}, "load_ohm"),
+    ({"corners": [{"name": "tt", "if_coupling_pf": 5.0}]}, "load_ohm"),
+    ({"corners": [{"name": "tt", "if_coupling_pf": 5.0, "load_ohm": 1.0}] * 2}, "2 corners named 'tt'"),
 ])
-def test_sizing_without_the_coupling_capacitance(tones, run_post, conversion, sizing, content):
-    conversion(precise=False)
-    message = refused(run_post, tones, *OPTIONS, "--sizing", sizing(content))
-    assert "passives.if_coupling.capacitance_pf" in message
+def test_sizing_without_the_corner_network(tones, run_post, conversion, sizing, content, says):
+    conversion()
+    assert says in refused(run_post, tones, *OPTIONS, "--sizing", sizing(content), "--corner", "tt")
 
 
 def test_garbled_or_missing_sizing(tones, run_post, conversion, sizing, tmp_path):
-    conversion(precise=False)
+    conversion()
     broken = tmp_path / "broken.json"
-    broken.write_text('{"passives": {"if_coupling": {"capacitance_pf": 5.0')
-    assert "is not JSON" in refused(run_post, tones, *OPTIONS, "--sizing", broken)
-    assert "cannot read sizing" in refused(run_post, tones, *OPTIONS, "--sizing", tmp_path / "absent.json")
-    assert "--sizing" in refused(run_post, tones, *OPTIONS)
+    broken.write_text('{"corners": [{"name": "tt", "if_coupling_pf": 5.0')
+    assert "is not JSON" in refused(run_post, tones, *OPTIONS, "--sizing", broken, "--corner", "tt")
+    assert "cannot read sizing" in refused(run_post, tones, *OPTIONS, "--sizing", tmp_path / "absent.json",
+                                           "--corner", "tt")
+    assert "--sizing" in refused(run_post, tones, *OPTIONS, "--corner", "tt")
 
 
 def test_a_tone_that_is_not_coherent_in_the_window(tones, run_post, conversion, sizing):
-    conversion(precise=False)
+    conversion()
     options = list(OPTIONS)
     options[1] = F_LO + 0.5e6
-    assert "not a whole number of cycles" in refused(run_post, tones, *options, "--sizing", sizing())
+    assert "not a whole number of cycles" in refused(run_post, tones, *options, "--sizing", sizing(), "--corner", "tt")
 
 
 def test_a_step_that_does_not_divide_the_window(tones, run_post, conversion, sizing):
-    conversion(precise=False)
-    assert "does not divide" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--step-ps", 30)
+    conversion()
+    assert "does not divide" in refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt",
+                                        "--step-ps", 30)
 
 
-def test_a_floor_bin_on_a_tone(tones, run_post, conversion, sizing):
-    conversion(precise=False)
-    message = refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--floor-mhz", 2, 3)
-    assert message == "error: the IM3 bin at 3 MHz falls on the floor bin at 3 MHz"
+def test_tones_outside_the_fitted_band(tones, run_post, conversion, sizing):
+    conversion()
+    options = list(OPTIONS)
+    options[3], options[5] = F_LO + 150e6, F_LO + 151e6
+    assert "outside the fitted band" in refused(run_post, tones, *options, "--sizing", sizing(), "--corner", "tt")
 
 
 # A SECOND SIMULATION
@@ -398,6 +489,7 @@ def test_polynomial_mixer_against_the_hand_intercept(tmp_path, parse_output):
     environment.update({
         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_F_LO": "910000000.0", "SIGNOFF_F_RF1": "914000000.0",
         "SIGNOFF_F_RF2": "915000000.0", "SIGNOFF_R_IF_LOAD": "50000.0", "SIGNOFF_C_IF_LOAD": "5e-13",
+        "SIGNOFF_CORNER": "tt",
     })
     post = subprocess.run([sys.executable, "benches/post/tones.py", "--sizing", "tests/cases/poly_mixer_sizing.json"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -407,8 +499,10 @@ def test_polynomial_mixer_against_the_hand_intercept(tmp_path, parse_output):
     hand_iip3 = 10 * math.log10(4 / 3 * abs(POLY_A1 / POLY_A3) / 100 / 1e-3)
     assert figures["iip3_dbm"] == pytest.approx(hand_iip3, abs=0.5)
     assert figures["gain_int_db"] == pytest.approx(20 * math.log10(POLY_A1 / 2), abs=0.1)
-    assert figures["pin_dbm"] == pytest.approx(-30, abs=0.1)
-    assert figures["settle_us"] >= figures["tau_ns"] * 8e-3
+    assert figures["pin_dbm"] == pytest.approx(-30, abs=0.01)
+    assert figures["network_tau_ns"] == pytest.approx(275.0)
+    assert figures["tau_ns"] == pytest.approx(275.0, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(0.65)
 
     # the polynomial has no even term, so IM2 stays within 20 dB of the floor
     assert "iip2_dbm" not in figures

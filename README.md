@@ -11,7 +11,7 @@ The tool is one Rust crate with a library and a command-line program. The sizer 
 | `kunquadsizer layout SIZING --out build/gds` | a GDS of each array, with every port labelled on met1 |
 | `kunquadsizer gates SIZING` | the gate resistance of every device, from the drawn geometry |
 
-The device table is generated from ngspice runs of the kit's models by `tech/sky130/characterise.py` (`make devices`, about 20 s) and is committed with it. The sizing procedure, the block's circuit and the figures of the last runs are described in `doc/sizer.md`, and the arrays in `doc/arrays.md`.
+The device table is generated from ngspice runs of the kit's models by `tech/sky130/characterise.py` (`make devices`, about 20 s) and is committed with it. The sizing procedure, the block's circuit and the figures of the last runs are described in `doc/sizer.md`, the benches and their cost in `doc/benches.md`, the arrays in `doc/arrays.md`, and the studies of bare branches and of the quad alone in `doc/studies.md`.
 
 ## Building and checking
 
@@ -20,11 +20,11 @@ On a fresh machine of the project's kind, two commands do all the set-up:
     make          # sizes the block and builds its schematic and the GDS of every array into build/
     make check    # runs the tests and the layout checks, signs off, then checks the extracted arrays
 
-`.ci/run` installs the Python packages of `requirements.txt` (KLayout, NumPy, SciPy and pytest) and calls `make check`, which takes about 40 minutes on 8 cores, most of it the 46 conversion runs of the sign-off. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
+`.ci/run` installs the Python packages of `requirements.txt` (KLayout, NumPy, SciPy and pytest) and calls `make check`, which takes about 10 minutes on 8 cores, most of it the 46 conversion and 46 quiescent runs of the sign-off. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine. `make check` runs `signoff run signoff/gilbert_mixer.toml`, which runs DRC, LVS and extraction on each array, compares the locked specification, plants the faults of `tests/faults/` in a copy of the project, and judges every row of the specification. Until the block is laid out, each row is measured on the schematic by the benches `benches/conversion.sp` (the coherent two-tone transient, post-processed by `benches/post/tones.py`) and `benches/quiescent.sp` (the LO alone, post-processed by `benches/post/quiescent.py`), at every corner and over 40 mismatch samples. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which `make check` prints before the run.
+The project needs the `signoff` command, which is installed on the machine. `make check` runs `signoff run signoff/gilbert_mixer.toml`, which runs DRC, LVS and extraction on each array, compares the locked specification, plants the faults of `tests/faults/` in a copy of the project, and judges every row of the specification. Until the block is laid out, each row is measured on the schematic by the benches `benches/conversion.sp` (the coherent two-tone transient of 1.65 us, whose window `benches/post/tones.py` fits together with the decay of the IF ports) and `benches/quiescent.sp` (the LO alone, post-processed by `benches/post/quiescent.py`), at every corner and over 40 mismatch samples. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which `make check` prints before the run.
 
 Our own checks sit beside it, and `make check` runs them all:
 

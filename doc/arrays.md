@@ -15,7 +15,7 @@ The mixer's matched transistors are drawn as two arrays, each a cell of its own 
 
 The sizes in this note, and every figure below, are those of the test input tests/cases/arrays.json, from the `make check` of commit be10a12. `make` now draws the arrays from the sizer's output, whose sizes and sign-off figures are in the note "Sizer and whole-block schematic", and the same layout checks hold them. Each quad device has 12 um2 of gate. The tails are 120 um wide, twice the first sizing, so that they run at 6.7 uA per um of width and the VSS drop under them stays below 2 mV (see the figures below). The ports are, in order, IFP_INT IFN_INT LOP LON A B VSS for quad_array and A B RF_GP RF_GN SA SB VTAIL VSS for gm_array. Every bulk is VSS, the substrate.
 
-The sizing file also lists, for each array, the DC states that set the current density: the LO held high, held low and balanced for the quad, and the balanced pair for gm_array. Each gives every device's drain current at the worst corner, 1.284 mA a side (ff, 125 C, low passives, 1.89 V with the resistor coefficient, from the bare-branch ratio of 1.605 over 0.8 mA at tt in the note "Resistor temperature coefficient on bare branches"). With the LO held, one device of each switching pair carries the whole side current.
+The sizing file also lists, for each array, the DC states that set the current density: the LO held high, held low and balanced for the quad, and the balanced pair for gm_array. Each gives every device's drain current at the worst corner, 1.284 mA a side (ff, 125 C, low passives, 1.89 V with the resistor coefficient, from the bare-branch ratio of 1.605 over 0.8 mA at tt in the note "Studies on bare branches"). With the LO held, one device of each switching pair carries the whole side current.
 
 ## Order of the units
 
@@ -100,3 +100,35 @@ The worst mirrored coupling is C(B, LOP) against C(A, LON) in quad_array, 2.439 
 Under the tails, VTAIL is 0.7759 V for 0.8 mA a tail on the schematic, and the extracted tails then carry 0.7827 mA (2.16 % less). Their sources sit 0.97 to 1.72 mV above the VSS port (1.58 mV on average), of which 0.98 mV on average is the contact and diffusion share of the column and 0.60 mV the wiring. The column share goes with the current per um of width. The same run of benches/arrays/tail_drop.py on a copy of the sizing with the first 60 um tails (5 um fingers) gave 2.64 mV on average and 2.91 mV at worst, 1.96 mV of it in the columns, and 2.64 % less tail current. The hot corner's 1.284 mA raises every drop by 1.6 times. A bias reference drawn as the same unit at the same current density carries the same column share.
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 82 s of wall time, a rebuild of the tool included. The two arrays take 2786 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17490 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
+
+## Netlist of the block's benches
+
+The whole block's benches simulate each array as a lumped netlist, written by benches/netlists/lump_wiring.py from Magic's full rc extraction. The parallel fingers of each device become one instance with W, nf, ad, as, pd and ps summed, as LVS merges them, and each finger's diffusion area and perimeter are counted on the net that they sit on. Transistors with all four terminals on one net (the dummies) are dropped, as LVS drops them. The wiring resistance of each net is reduced to a few resistors between the port and one node for each device terminal (one body node for each net). They hold the resistance matrix that these terminals see when each finger of a terminal draws an equal share of its current, so the mean drop over a device's fingers and the drop that one device causes on another through a shared path are those of Magic's network. The wiring capacitance of each pair of nets is placed at the ports. benches/netlists/merge_fingers.py does the merge alone and leaves every other line as it is.
+
+The figures were measured at tt on the block's schematic of commit 47cb3d8 (R_DEG in four stripes), with M1 to M4 replaced by `Xquad IFP_INT IFN_INT LO_GP LO_GN A B VSS quad_array` and M5 to M8 by `Xgm A B RF_GP RF_GN SA SB VTAIL VSS gm_array`. The conversion bench ran as `tran 50p 1.65u 0 50p` with `.options trtol=100 klu`, and the quiescent bench for 0.15 us with `.options klu`, each as one ngspice thread with signoff's .spiceinit. Gain and IIP3 come from benches/post/tones.py (the fit of the window from 0.65 us), and supply current and LO-to-IF isolation from benches/post/quiescent.py. The CPU seconds are user and system time from /usr/bin/time on a shared machine with 8 cores at a load of 2 to 4. The deltas are taken against Magic's rc netlists, and the bounds are 0.1 dB of gain, 0.3 dB of IIP3, 1 % of supply current and 1 dB of isolation.
+
+| Netlist of the arrays | Devices | Wiring resistors | Wiring capacitance (fF) | CPU s, conversion | CPU s, quiescent | Gain (dB) | IIP3 (dBm) | Supply (mA) | Isolation (dB) | Gain, IIP3, supply and isolation against rc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Schematic (M1 to M8) | 8 | 0 | 0 | 34.5 | 13.0 | 14.845 | 0.28 | 1.6374 | 264.5 | +1.757 dB, -0.31 dB, +2.19 %, balanced |
+| Magic rc, per finger (reference) | 256 | 10850 | 890.51 | 481.3 | 215.8 | 13.088 | 0.60 | 1.6023 | 73.11 | |
+| Magic c, per finger | 256 | 0 | 890.51 | 108.0 | 42.3 | 13.742 | -0.14 | 1.6371 | 125.91 | +0.654 dB, -0.74 dB, +2.17 %, +52.8 dB |
+| Magic c, fingers merged | 8 | 0 | 890.51 | 30.3 | 11.6 | 13.736 | -0.12 | 1.6371 | 125.95 | +0.648 dB, -0.72 dB, +2.17 %, +52.8 dB |
+| Magic rc, lumped (chosen) | 8 | 38 | 890.51 | 35.0 | 13.6 | 13.076 | 0.62 | 1.6024 | 73.29 | -0.012 dB, +0.025 dB, +0.001 %, +0.17 dB |
+
+The 256 devices of Magic's netlists include 24 dummies, and 302.11 fF of the capacitance lies in quad_array and 588.40 fF in gm_array. The capacitance-only netlist fails all four bounds, with or without its fingers merged (the merge moves the gain by 0.006 dB), because it leaves out the resistance in series with the degeneration and under the tails. The mean drop over the fingers of M5 and M6 is 4.22 and 4.61 ohm on SA and SB, against 2.42 ohm for each half of R_DEG, and each tail's sources sit 1.10 ohm above the VSS port for their own current and 0.70 ohm for the other tail's. The sources of M3, M4 and M6 on B and SB see 0.39 ohm more mean drop than those of their partners on A and SA, and the drains of the tail on SB 0.18 ohm more than those on SA. The rc and lumped netlists both show about 0.54 mV of offset between IFP_INT and IFN_INT and the capacitance-only ones none, so the isolation of 73 dB follows this resistive imbalance of the two sides. The plain transform of the same window (the amplitude function of benches/post/records.py, with the decay of the IF port network still in the bins) gives the same verdicts, with the lumped netlist 0.012 dB of gain and 0.04 dB of IIP3 from the rc one. The lumped netlist meets every bound, runs in the schematic's time, and holds all of Magic's capacitance. signoff accepts it as the project's own extraction of both arrays (`extracted =` the lumped files and `signoff run signoff/gilbert_mixer.toml --only pex`), which matches it to the schematic. As a hand check, the merged M1 of quad_array (A LOP IFP_INT) has W = 120 um and nf = 24, the 24 fingers of 5 um of M1 in build/spice/quad_array.spice, and the other seven devices agree in the same way.
+
+The sign-off's 46 conversion and 46 quiescent runs, each at the tt cost above, take 32,070 CPU s (534 CPU minutes) on Magic's rc netlists and 2,240 CPU s (37 CPU minutes) on the lumped netlists, against 2,190 CPU s on the schematic. Repeated runs gave 34.2 and 36.1 s of conversion and 15.0 s of quiescent for the lumped netlist, 36.5 and 14.6 s for the merged capacitance-only one, 37.5 s of conversion for the schematic, and 470 and 632 s of conversion and 255 s of quiescent for the rc netlist, the 632 and 255 s at a load of 10 on the 8 cores. A single figure thus carries up to 30 % of spread under load. The rc and lumped conversion runs made side by side took 470 and 36.1 s. The lumping is linear and was measured at tt only, so the hot corner, with 1.6 times the current, is the first case to repeat against the rc netlist.
+
+The netlists and runs were made with these commands, from a copy of the tree with `parasitics = "rc"` on both arrays and then with `"c"`:
+
+```
+signoff run signoff/gilbert_mixer.toml --only pex
+python3 benches/netlists/lump_wiring.py build/signoff/gilbert_mixer/netlists/quad_array.spice lumped/quad_array.spice
+python3 benches/netlists/merge_fingers.py build/signoff/gilbert_mixer/netlists/quad_array.spice merged/quad_array.spice
+SPICE_USERINIT_DIR=SPICEINIT /usr/bin/time -v ngspice -b run.sp
+SIGNOFF_DIR=RUN SIGNOFF_CORNER=tt SIGNOFF_F_LO=910e6 SIGNOFF_F_RF1=914e6 SIGNOFF_F_RF2=915e6 SIGNOFF_R_IF_LOAD=50e3 \
+  SIGNOFF_C_IF_LOAD=0.5e-12 python3 benches/post/tones.py --sizing build/sizing/gilbert_mixer.json
+SIGNOFF_DIR=RUN SIGNOFF_F_LO=910e6 python3 benches/post/quiescent.py
+```
+
+The same for gm_array. RUN is a tt run folder of the bench as signoff writes it (run.sp with the kit's tt header, cells.spice with the substituted schematic and the two array netlists), and SPICEINIT the folder of signoff's .spiceinit.

@@ -12,7 +12,7 @@ The core is the Gilbert cell of the RF-IC engineering text, section 13.4.4. Ever
 | M5, M6 | pair, A and B from RF_GP and RF_GN to SA and SB | 24 units of two 5 um fingers, L 0.15 um |
 | M7, M8 | tails, SA and SB to VSS, gate VTAIL | 10 units of two 10 um fingers, L 0.5 um |
 | RL_P, RL_N | loads, VDD to IFP_INT and IFN_INT | 6 stripes of res_xhigh_po 5.73 x 19.88 um, 1173 ohm |
-| R_DEG | degeneration, SA to SB | 4 stripes of res_xhigh_po 50 x 0.36 um, 4.8 ohm |
+| R_DEG | degeneration, SA to SB | 1 stripe of res_xhigh_po 200 x 0.36 um, 4.88 ohm |
 | C_F | IF filter, IFP_INT to IFN_INT | cap_mim_m3_1 36.7 um square, 2.71 pF, pole at 25 MHz |
 | C_IFP, C_IFN | IF coupling | 49.9 um square, 5.0 pF |
 | C_RFP, C_RFN, C_LOP, C_LON | RF and LO coupling | 31.5 um square, 2.0 pF |
@@ -52,14 +52,14 @@ The figures below come from `make check-prediction` after the `make check` of th
 | Cgs of M5, table 9.1 formula | 222.6 fF | 174.2 fF | +27.8 % | printed |
 | Cgs of M1, table | 85.6 fF | 84.83 fF | +0.9 % | yes |
 | Cgs of M1, table 9.1 formula | 111.3 fF | 84.83 fF | +31.2 % | printed |
-| gain at the ports | 17.38 dB | 14.85 dB | +33.7 % | yes, missed |
-| gain at IFP_INT - IFN_INT | 18.28 dB | 15.75 dB | +33.7 % | yes, missed |
+| gain at the ports | 17.37 dB | 14.84 dB | +33.8 % | yes, missed |
+| gain at IFP_INT - IFN_INT | 18.28 dB | 15.74 dB | +33.8 % | yes, missed |
 | V(A), V(SA), V(IFP_INT) | 0.450, 0.212, 0.925 V | 0.445, 0.200, 0.926 V | | printed |
 | tail, reference, supply | 0.746, 0.075, 1.629 mA | 0.746, 0.075, 1.631 mA | | printed |
 
 The simulated Cgs is ngspice's intrinsic Cgs plus the model's overlap cgso times W, the convention of the device table, so the table's figure agrees by construction and the comparison checks the lookup and the bias point. The formula of table 9.1 assumes strong inversion, and the pair and the quad run in moderate inversion, where the channel gives less than 2/3 of Cgc to the source.
 
-gm, Cgs, the node voltages and the branch currents agree within a few percent. The gain does not. The sizer's switching efficiency is 0.98, and the bench loses more than that. Two runs of the quad alone, fed by ideal current sources with 45 uA at 914 MHz on 0.744 mA, gave a commutation efficiency of 0.833 at a 20 ps and at a 5 ps maximum step, and 0.844 with the quad at half its width. A run with the LO at 1.2 V instead of 0.6 V gave 0.81, so the loss is not the LO's slope. The RF current's share between the two devices, taken phase by phase from a run with and without the RF current, has a fundamental of 0.95, so the gm division explains only part of it. The rest is not found yet, and the row `kunquadsizer:sizer:prediction` stays open with this figure.
+gm, Cgs, the node voltages and the branch currents agree within a few percent. The gain does not. The sizer's switching efficiency is 0.98, and the bench loses more than that. The quad-alone study (`python3 benches/studies/quad_alone.py --scratch FOLDER`, note "Studies on bare branches", section "Quad alone") holds M1 to M4 as the schematic draws them, with the block's LO and load networks, and feeds A and B from ideal current sources with 45 uA peak at 914 MHz on 0.744 mA. Its commutation efficiency, the IF current that the load network takes over 2/pi times the differential RF current, is 0.863 with the locked LO and 0.929 with the LO at 1.2 V peak differential. With the drains held at their operating level and the RF current 50 MHz from the LO, the share of the RF current between the two devices of a pair has a fundamental of 0.978, close to the sizer's 0.982. The sizer's model of the switching pair thus holds at fixed drains. The loss lies in the quad's own differential conductance at the IF, 126 uS over the LO cycle as measured with the drains driven at the IF voltage, which shunts the load network's 1158 ohm and alone would leave 0.854 of the held 0.978. The sizer does not count this conductance, and the quad alone loses 1.12 dB against the sizer's figure (0.863 against 0.982) of the 2.54 dB by which the gain at IFP_INT - IFN_INT is missed. The remaining 1.42 dB is not found yet, and the row `kunquadsizer:sizer:prediction` stays open with this figure.
 
 ## Schematic over the corners
 
@@ -67,16 +67,16 @@ gm, Cgs, the node voltages and the branch currents agree within a few percent. T
 
 | Corner | Gain (dB) | IIP3 (dBm) | Supply (mA) | Isolation (dB) |
 |---|---|---|---|---|
-| tt | 14.85 | +0.28 | 1.637 | 270.6 |
-| ss_cold | 17.08 | -1.88 | 1.380 | 279.2 |
-| ss_hot | 14.29 | +0.20 | 1.470 | 270.4 |
-| ff_cold | 14.54 | +0.31 | 1.878 | 289.6 |
-| ff_hot | 10.50 | +3.70 | 1.983 | 269.5 |
-| ff_hot_1v89 | 10.80 | +3.55 | 2.139 | 276.0 |
+| tt | 14.84 | +0.29 | 1.637 | 274.7 |
+| ss_cold | 17.07 | -1.87 | 1.380 | 263.2 |
+| ss_hot | 14.27 | +0.23 | 1.470 | 260.0 |
+| ff_cold | 14.53 | +0.33 | 1.878 | 279.1 |
+| ff_hot | 10.49 | +3.71 | 1.983 | 282.1 |
+| ff_hot_1v89 | 10.79 | +3.55 | 2.139 | 265.5 |
 | Limit | at least 10 | at least -5 | at most 3 | at least 35 |
-| Least margin | 0.50 at ff_hot | 3.12 at ss_cold | 0.86 at ff_hot_1v89 | 234 at ff_hot |
+| Least margin | 0.49 at ff_hot | 3.13 at ss_cold | 0.86 at ff_hot_1v89 | 225 at ss_hot |
 
-The gain falls by 4.3 dB from tt to ff and 125 C, where the sizer predicts 2.7 dB. gm/Id of the pair falls from 16.8 to 13.6 there, which is 1.9 dB with the slightly larger load drop, and the rest is lost in the quad. The design raised the load drop to 0.88 V and lowered A and B to 0.45 V and the tails' drains to 0.22 V, with 200 um tails, after the first sizing (0.80 V, 0.55 V, 0.28 V, 120 um tails) gave 9.49 dB at ff_hot. The gain there is held with 0.50 dB to spare, the design's margin, and no more. The resistor coefficient that ngspice leaves out and the supply of 1.71 V take about 0.6 to 0.9 dB more at that corner (note "Resistor temperature coefficient on bare branches"), so the crossing study of step 4 is expected to miss 10 dB there with this design.
+The gain falls by 4.3 dB from tt to ff and 125 C, where the sizer predicts 2.7 dB. gm/Id of the pair falls from 16.8 to 13.6 there, which is 1.9 dB with the slightly larger load drop, and the rest is lost in the quad. The design raised the load drop to 0.88 V and lowered A and B to 0.45 V and the tails' drains to 0.22 V, with 200 um tails, after the first sizing (0.80 V, 0.55 V, 0.28 V, 120 um tails) gave 9.49 dB at ff_hot. The gain there is held with 0.49 dB to spare, about the design's margin of 0.5 dB and no more. The resistor coefficient that ngspice leaves out and the supply of 1.71 V take about 0.6 to 0.9 dB more at that corner (note "Studies on bare branches"), so the crossing study of step 4 is expected to miss 10 dB there with this design.
 
 The isolation at the corners is the numerical floor of a perfectly matched schematic. At the corners, IM2 is unresolved, as a balanced schematic gives none.
 
@@ -86,27 +86,19 @@ The same run holds the tt corner over 40 mismatch samples with fixed seeds. The 
 
 | Figure | Mean | Sigma | Least or worst | Limit |
 |---|---|---|---|---|
-| offset_mv | -0.30 mV | 3.68 mV | -11.35 and +10.76 mV at 3 sigma | within 15 mV at 3 sigma |
-| lo_if_isolation_db | 69.2 dB | 11.6 dB | 52.7 dB | at least 35 dB |
-| supply_ma | 1.636 mA | 0.024 mA | 1.686 mA | at most 3 mA |
-| gain_db | 14.85 dB | 0.07 dB | 14.69 dB | at least 10 dB |
-| iip3_dbm | +0.27 dBm | 0.03 dB | +0.15 dBm | at least -5 dBm |
+| offset_mv | +0.18 mV | 4.09 mV | -12.10 and +12.46 mV at 3 sigma | within 15 mV at 3 sigma |
+| lo_if_isolation_db | 68.8 dB | 10.6 dB | 52.6 dB | at least 35 dB |
+| supply_ma | 1.644 mA | 0.030 mA | 1.701 mA | at most 3 mA |
+| gain_db | 14.86 dB | 0.09 dB | 14.71 dB | at least 10 dB |
+| iip3_dbm | +0.25 dBm | 0.05 dB | +0.08 dBm | at least -5 dBm |
 
-The offset sigma is 3.68 mV against the sizer's 2.94 mV (loads 2.18 mV, quad 1.97 mV). The transconductor term that the budget counts as zero, or a larger quad coefficient than the table's nearest geometry, may make up the rest; a 40-sample sigma is itself known to about 11 %. IIP2 is resolved in 13 of the 40 samples, from +53.4 to +72.9 dBm (median +60.9 dBm of those 13). In the other 27 the IM2 bin lies within 20 dB of the floor, the post-processing prints no figure, and signoff reports the stretch row as not measured.
+The offset sigma is 4.09 mV against the sizer's 2.94 mV (loads 2.18 mV, quad 1.97 mV). The samples are not those of the previous sizing, because the degeneration is now one resistor instance instead of four and the kit's mismatch draws fall differently on the same seeds (3.68 mV there). The transconductor term that the budget counts as zero, or a larger quad coefficient than the table's nearest geometry, may make up the rest; a 40-sample sigma is itself known to about 11 %. IIP2 is resolved in 33 of the 40 samples, from +47.8 to +67.7 dBm with a median of +59.7 dBm, where the earlier floor resolved 13 (note "Conversion and quiescent benches"). In the other 7 the IM2 bin lies within 20 dB of its resolution, the post-processing prints no figure, and signoff reports the stretch row as not measured.
 
 ## Time step and run time
 
-The conversion bench runs with a maximum step of 20 ps. Runs of `signoff sim` at tt on this schematic, with the deck's step changed in a copy of the configuration, gave:
+The conversion bench runs 1.65 us at a step held at 50 ps and fits the decay of the IF ports, and the quiescent bench runs 0.15 us. The choice of the step, the fit and the cost of one run are in the note "Conversion and quiescent benches". The quad alone reads the same commutation efficiency at a 20 ps and a 10 ps step (note "Studies on bare branches").
 
-| Maximum step | gain_db | iip3_dbm | floor_dbv | One run |
-|---|---|---|---|---|
-| 10 ps | 14.844 | +0.287 | -151.4 | 12 min 14 s, with the sign-off running beside it |
-| 20 ps | 14.852 | +0.279 | -150.9 | 4 min 54 s alone on one core |
-| 40 ps | 14.877 | +0.211 | -109.8 | 3 min 31 s, with other runs beside it |
-
-20 ps agrees with 10 ps within 0.01 dB in gain and intercept, inside the 0.2 dB rule. 40 ps also agrees within 0.1 dB, but its floor rises by 41 dB to 24 dB under the IM3 bins, which would void runs at the corners with weaker IM3, so 20 ps stays. The same holds for the quad alone: its commutation efficiency read 0.833 at 20 ps and at 5 ps.
-
-One quiescent run at tt took 0 min 36 s alone on one core. The sign-off's 46 conversion runs and 46 quiescent runs took 37 minutes on 8 cores, so the simulation costs about 230 core-minutes, over the plan's budget of 100 core-minutes. The time goes into the kit's res_xhigh_po: each of the 25 resistor instances evaluates its voltage-dependent body at every step, and a 0.3 us test run of an earlier sizing took 28 s with the kit's resistors and 9 s with ideal ones in their place, about 8 s of each being the loading of the models. On a machine with 2 cores `make check` would not end within 60 minutes.
+The `make check` of the working tree that became this commit took 9 min 40 s of wall time on 8 cores, with other runs sharing the machine, and 42 min of user CPU time, a rebuild of the tool included; its sign-off spent 440 s of wall time on the 92 bench runs. The two-core run of `.ci/run` is not timed yet, and kunquadsizer:ci:two_cores stays in signoff/pending until it is.
 
 ## Area
 

@@ -1,10 +1,14 @@
-# Resistor temperature coefficient on bare branches
+# Studies on bare branches
+
+These studies run parts of the mixer apart from the block: bias branches and transconductor units for the resistor temperature coefficient, and the switching quad alone for its commutation efficiency.
+
+## Resistor temperature coefficient
 
 The mixer's bias current is (VDD - Vgs)/R_ref, and R_ref and the load resistors are both res_xhigh_po. ngspice holds the body of this resistor constant over temperature, because the kit writes the body as a voltage-dependent expression and the card's tc1 and tc2 are then not applied. The heads do take their own coefficient. Two cases were raised against the plan on this ground, the gain at the hot corner (S1) and the supply current at 1.89 V (S2). The block does not exist yet, so both cases were run on bare branches. The figures below belong to a reference branch and to single transconductor units, not to the mixer, and the crossing study on the whole block replaces them in step 4.
 
-## Method
+### Method
 
-Every figure in this note comes from one command, run from the top of the repository:
+Every figure in this section comes from one command, run from the top of the repository:
 
     python3 benches/studies/run.py --scratch FOLDER
 
@@ -14,7 +18,7 @@ The card gives the body tc1 = -1.47e-3 - 5e-7 Rs per kelvin, where Rs is the she
 
 Below, "simulated" means the kit's models as ngspice runs them, and "with the card" means the same run with the body coefficient applied, which is what silicon is expected to do.
 
-## S2: supply current at 1.89 V
+### S2: supply current at 1.89 V
 
 The branch is a sky130_fd_pr__res_xhigh_po_5p73 from VDD into a diode-connected sky130_fd_pr__nfet_01v8. Two diodes run side by side in the same deck. The w40 diode (W/L 40/0.5, 8 fingers, Vgs 0.77 V at tt) sits near the tail's current density and stands for the plan. The w10 diode (W/L 10/0.5, 2 fingers, Vgs 0.94 V at tt) is strongly inverted. Resistor lengths of 11.6 um and 9.7 um set both branches near 250 uA at tt, 27 C and 1.8 V.
 
@@ -42,7 +46,7 @@ The supply step agrees with the review. The coefficient raises the current by 1.
 
 For the design, the tt ceiling becomes 1.85 mA of simulated current, which puts the w40 branch at 2.97 mA at ff, 125 C, low passives and 1.89 V with the card. The plan's 1.6 mA in the tails and 0.25 mA in the bias branches add to exactly 1.85 mA, so the plan's currents stand, with no room above them. The review's 1.75 mA is stricter than the bare branch needs. A tail whose drain voltage follows VDD would make the block's current rise faster with supply than this branch does, so the crossing study's run at that corner decides, and the ceiling only keeps the sizer from starting above it.
 
-## S1: gain at the hot corner
+### S1: gain at the hot corner
 
 Gain goes as gm R_L = (gm/Id)(Id R_L). When silicon draws k times the simulated current, R_L and R_ref move together, so the load drop Id R_L follows the drop VDD - Vgs across the reference resistor, and gm/Id of the fixed-size pair moves to its value at k Id. The gain change in dB is the sum of the two changes.
 
@@ -68,3 +72,39 @@ At the review's currents gm/Id falls by 0.75 dB at the sketch's density, close t
 For the design, the plan's 10.5 dB in simulation at ff, 125 C, low passives and 1.71 V gives 9.65 dB to 9.93 dB on silicon, so it does not hold 10 dB. The sizer must hold, in simulation at that corner, 10 dB plus the loss computed at its own gm/Id from the device table, with the plan's 0.5 dB margin on top. This is 11.1 dB when the pair runs at gm/Id 17 at tt and 11.4 dB at gm/Id 13. The crossing study then runs the conversion bench there with the card's coefficient applied to every res_xhigh_po and must show at least 10 dB.
 
 The coefficient also lowers R_L by 20 % at ff, 125 C. The IF pole rises by 25 % and attenuates the LO at 910 MHz by about 2 dB less, which the quiescent bench of the crossing study shows in the isolation row.
+
+## Quad alone
+
+This study holds the block's switching quad alone, to separate its commutation loss from the losses of the pair and of nodes A and B. Every figure in this section comes from one command, run from the top of the repository:
+
+    python3 benches/studies/quad_alone.py --scratch FOLDER
+
+The deck `benches/studies/quad_alone.sp` holds M1 to M4 as the schematic draws them (nfet_01v8, W 120 um, L 0.15 um, nf 24), the block's LO network and its load network. The driver reads every size from the schematic `build/spice/gilbert_mixer.spice` and VLOB (1.2235 V, bias.volts.VLOB) from the sizing, and it stops if the schematic's connections, models or stripe count no longer match the deck. The LO and RF frequencies and the LO amplitude are the locked conditions at tt. The driver runs ngspice 45 with the .spiceinit of signoff's runs, one thread a run and two runs at once, and each run gets its own folder `quad_alone/CASE` under FOLDER with its `header.spice`, log, record `quad_alone.dat` and `figures.txt`.
+
+- A and B are fed by ideal current sources of 0.744 mA each with 45 uA peak at the RF frequency, in antiphase, so the differential RF current is 90 uA peak.
+- LOP and LON carry a 910 MHz sine, 0.6 V peak differential, into the 2 pF coupling capacitors, and the gates are biased from an ideal VLOB through the 20 kohm gate resistors.
+- The load network is 6 stripes of res_xhigh_po_5p73 (l 19.88 um) from VDD 1.8 V to each IF node, with C_F (36.68 um square) across them.
+- In the held cases the drains are tied through 1 mohm to ideal sources at the nominal run's mean drain level (0.9277 V). ngspice ends with a fatal error at `.if` once the kit's models are included, so a parameter switches this resistor between 1 mohm and 1 Tohm instead.
+
+A zero-volt source in each drain lead carries that device's current. The IF current is (i1 + i4) - (i2 + i3), which is exactly the current that the load network takes at IFP_INT and IFN_INT, so it is measured directly and the network's own transfer is not in the figure. The efficiency is its fundamental at the IF divided by 2/pi times the differential RF current, the IF current of an ideal commutator. The pair shares take i1 - i2 against the current into A and i3 - i4 against the current into B, on the same scale. The maximum step is held at 20 ps, the record runs from 0.5 us to 1.5 us, and the 1 us window is sampled on the simulator's own steps. Every tone is a whole number of cycles in each half of the window, and the column "halves" is the efficiency of the second half less that of the first, which shows that the LO network and the drains have settled.
+
+| Case | LO (V peak diff.) | RF (MHz) | Drains | Efficiency | Share A | Share B | Halves | IF voltage (mV peak) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 0.6 | 914 | load network | 0.863 | 0.863 | 0.863 | +9e-10 | 57.2 | 47.5 |
+| lo_1v2 | 1.2 | 914 | load network | 0.929 | 0.929 | 0.929 | +7e-10 | 61.6 | 51.0 |
+| held_50mhz | 0.6 | 960 | held | 0.978 | 0.978 | 0.978 | -6e-11 | 0 | 44.0 |
+| held_4mhz | 0.6 | 914 | held | 0.978 | 0.978 | 0.978 | +6e-12 | 0 | 42.1 |
+| held_1v2 | 1.2 | 914 | held | 0.991 | 0.991 | 0.991 | -4e-12 | 0 | 43.7 |
+
+With the drains held, the share is 0.978 with the IF at 50 MHz and at 4 MHz alike, close to the sizer's switching efficiency of 0.982. The load network takes it to 0.863. Two more runs hold the drains at the free run's IF voltage (4 MHz, the same LO) with no RF current, which gives the quad's own differential IF conductance Y over the LO cycle. The held share divided by |1 + Y Z|, with Z the load network's impedance from the free run (1158 ohm at -9.1 degrees), is the efficiency that this conductance alone would leave.
+
+| Case | LO (V peak diff.) | Y (uS) | Phase of Y | Held share | Share over abs(1 + Y Z) | Efficiency, load network | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| driven_if | 0.6 | 125.6 | +1.2 degrees | 0.978 | 0.854 | 0.863 | 40.3 |
+| driven_if_1v2 | 1.2 | 64.8 | +3.0 degrees | 0.991 | 0.922 | 0.929 | 43.8 |
+
+The quad's IF conductance thus accounts for the loss to within 1 %. Both devices of a pair conduct near the LO's zero crossings, and there a difference in their drain voltages moves the tail current between them, which the sizer's model of the switching pair, solved at fixed drains, leaves out. The 1.2 V LO shortens that time and halves Y.
+
+The run folders are `quad_alone/nominal`, `lo_1v2`, `held_50mhz`, `held_4mhz`, `held_1v2`, `driven_if` and `driven_if_1v2`. The seven runs took 313 CPU s, 3 min on two cores with other work on the machine. The same command with `--max-step 10e-12` gave every efficiency within 5e-5 and Y within 0.1 % of these figures, at 75 to 83 CPU s a run.
+
+The figures quoted in the review were 0.866 with the load network, 0.982 for the share with the drains held and 0.931 at a 1.2 V LO, 0.2 to 0.4 % above these. The definitions above follow the review's wording. Sampled on a grid that starts at the window's start, 5.6 ps off the simulator's steps, linear interpolation reads the 914 MHz current 0.13 % low and raises each efficiency by the same 0.13 %. The rest of the difference is not traced, because the review's decks are not in the repository.
