@@ -51,7 +51,7 @@ The step is held at 50 ps by `.options trtol=100`, so the truncation error does 
 | 3.3 us, 20 ps, plain | ff_hot | 10.4901 | 3.7129 | | -96.9 | -179.5 | 0 | 138.6 |
 | 3.3 us, 20 ps, plain | sample 1 | 14.7066 | 0.2753 | | -85.8 | -161.0 | 0 | 135.5 |
 
-At 50 ps every run lies within 0.005 dB of gain and 0.008 dB of IIP3 of the 10 ps run, with no rejected step and the floor 60 to 63 dB under the IM3 bins, so 50 ps is the step. 100 ps also holds the 0.2 dB rule (0.06 dB of IIP3 at worst, 52 dB of floor margin), but 125 ps voids every corner and moves IIP3 of sample 1 by 0.23 dB, so 100 ps would leave one step of margin on a numerical cliff. The short form at tt lies 0.003 dB of gain and 0.006 dB of IIP3 from the plain transform of the 3.3 us run at 20 ps, the second simulation for the fit. The same long run at ss_cold is refused, because the earlier window at 2.3 us opened before 8 time constants of that corner's 5.60 pF.
+At 50 ps every run lies within 0.005 dB of gain and 0.009 dB of IIP3 of the 10 ps run, with no rejected step and the floor 60 to 63 dB under the IM3 bins, so 50 ps is the step. 100 ps also holds the 0.2 dB rule (0.06 dB of IIP3 at worst, 52 dB of floor margin), but 125 ps voids every corner and moves IIP3 of sample 1 by 0.23 dB, so 100 ps would leave one step of margin on a numerical cliff. The short form at tt lies 0.003 dB of gain and 0.006 dB of IIP3 from the plain transform of the 3.3 us run at 20 ps, the second simulation for the fit. The same long run at ss_cold is refused, because the earlier window at 2.3 us opened before 8 time constants of that corner's 5.60 pF.
 
 tests/post/test_tones.py holds the fit to synthetic records: known tones with a known decay, a decay 3 % and 4 % off the network's solved to its own time constant, a second time constant of 0.5 and 3 times the first refused (one of 0.1 times the first at 0.5 tau passes with its figures), a line among the floor bins noted, a window one step before the rule refused, IM3 and IM2 bins 0.1 dB either side of the resolution with fifth-order products 30 dB above the floor, unequal IM3 bins in both orders, and truncated, garbled and incomplete records and sizing files. The behavioural polynomial mixer of tests/cases/poly_mixer.sp, simulated in the short form, returns its hand intercept (+0.28 dBm) within 0.5 dB.
 

@@ -98,7 +98,14 @@ The offset sigma is 4.09 mV against the sizer's 2.94 mV (loads 2.18 mV, quad 1.9
 
 The conversion bench runs 1.65 us at a step held at 50 ps and fits the decay of the IF ports, and the quiescent bench runs 0.15 us. The choice of the step, the fit and the cost of one run are in the note "Conversion and quiescent benches". The quad alone reads the same commutation efficiency at a 20 ps and a 10 ps step (note "Studies on bare branches").
 
-The `make check` of the working tree that became this commit took 9 min 40 s of wall time on 8 cores, with other runs sharing the machine, and 42 min of user CPU time, a rebuild of the tool included; its sign-off spent 440 s of wall time on the 92 bench runs. The two-core run of `.ci/run` is not timed yet, and kunquadsizer:ci:two_cores stays in signoff/pending until it is.
+The `make check` of the working tree that became this commit took 9 min 40 s of wall time on 8 cores, with other runs sharing the machine, and 42 min of user CPU time, a rebuild of the tool included; its sign-off spent 440 s of wall time on the 92 bench runs.
+
+| Run (commit 388dd08) | Wall time | CPU time |
+|---|---|---|
+| `signoff run signoff/gilbert_mixer.toml`, working tree, `taskset -c 2-7` (6 cores) | 358 s, spec 340 s | 2030 s user, 26 s system |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone (2 cores) | 1197 s (19 min 57 s), spec 978 s | |
+
+The two-core run fetched and built the tool's crates from an empty HOME and ended with exit 0 and SIGNOFF OPEN. The six-core sign-off ran beside it on the other cores for its first 6 minutes. The two-core time is a third of the 60-minute budget, before the block's extracted netlists enter the benches.
 
 ## Area
 
