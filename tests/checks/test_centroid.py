@@ -37,6 +37,18 @@ def test_gate_nets_named_by_pins_pass(array, run_check):
     assert lines[-1] == "centroid PASS quad_array"
 
 
+def test_lower_case_labels_pass(array, run_check):
+    devices = {"M1": ("ifp_int", "lop", "a"), "M2": ("ifn_int", "lon", "a"),
+               "M3": ("ifn_int", "lop", "b"), "M4": ("ifp_int", "lon", "b")}
+    builder = array(devices=devices, ground="vss")
+    for pattern in ("D M1 M2 D", "D M4 M3 D", "D M3 M4 D", "D M2 M1 D"):
+        builder.row(pattern)
+    builder.ring(net="vss")
+    code, lines = run_check(*builder.write())
+    assert code == 0, lines
+    assert "guard ring on net VSS" in lines
+
+
 def test_array_in_a_subcell_passes(array, run_check):
     code, lines = run_check(*quad(array).write(hierarchical=True))
     assert code == 0, lines
@@ -200,6 +212,17 @@ def test_instance_declared_twice_fails(array, run_check, name):
     code, lines = run_check(gds, spice)
     assert code == 1
     assert failures(lines) == [f"centroid FAIL quad_array: {spice}:{number}: {name} is declared twice"]
+
+
+def test_fingers_on_different_nets_fail(array, run_check):
+    gds, spice = quad(array).write()
+    text = spice.read_text()
+    number = text.splitlines().index(".ends quad_array") + 1
+    finger = "XM1_4 IFP_INT LOP B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15"
+    spice.write_text(text.replace(".ends", f"{finger}\n.ends"))
+    code, lines = run_check(gds, spice)
+    assert code == 1
+    assert failures(lines) == [f"centroid FAIL quad_array: {spice}:{number}: fingers of M1 connect to different nets"]
 
 
 # DEVICE ASSIGNMENT

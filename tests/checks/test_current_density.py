@@ -203,6 +203,20 @@ def test_via_array_shares_current(tmp_path, run_check):
     assert place(lines, "via1")[0] == "D"
 
 
+def test_li1_strap_carries_current_over_width(tmp_path, run_check):
+    builder = StandIn(tmp_path, Side(contacts=1), Side())
+
+    # the drain mcon moved to the far end of a li1 strap 0.34 um wide
+    builder.shapes = [(layer, shape) for layer, shape in builder.shapes
+                      if not (layer == MCON and shape.bbox().center().x < 0)]
+    builder.draw(LI1, db.Box(-2000, 330, -50, 670))
+    builder.draw(MCON, db.Box(-1920, 415, -1750, 585))
+    code, lines = run_check(*builder.write([("on", {"M1": 0.15})]))
+    assert code == 0, lines
+    assert figure(lines, "li1") == pytest.approx(0.15 / 0.34, rel=0.01)
+    assert place(lines, "li1")[0] == "D"
+
+
 def test_unjudged_layers_are_reported(tmp_path, run_check):
     code, lines = run_check(*stand_in(tmp_path))
     assert code == 0
@@ -257,6 +271,13 @@ def test_grid_refinement_converges(array, run_check, checker, tmp_path, monkeypa
 
 
 # LIMITS
+def test_limits_line_names_the_fraction(tmp_path, run_check):
+    code, lines = run_check(*stand_in(tmp_path, 0.15), "--max-fraction", "0.25")
+    assert code == 0, lines
+    assert "limits are 0.25 of the kit's DCCURRENTDENSITY AVERAGE" in lines
+    assert rows(lines)["met1"].split()[3] == "0.700"
+
+
 @pytest.mark.parametrize("scale, code", [(0.99, 0), (1.01, 1)])
 def test_wire_at_the_limit(tmp_path, run_check, scale, code):
     current = scale * MET1_LIMIT * 0.3
@@ -404,6 +425,13 @@ def test_bad_states_fail(tmp_path, run_check, states, reason):
     assert len(failures(lines)) == 1 and failures(lines)[0].endswith(reason), lines
 
 
+def test_gate_count_mismatch_fails(tmp_path, run_check):
+    gds, spice, sizing = stand_in(tmp_path)
+    finger = "XM1_1 D G S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15"
+    spice.write_text(spice.read_text().replace(".ends", f"{finger}\n.ends"))
+    assert_fails(*run_check(gds, spice, sizing), "M1 has 1 gates in the layout, 2 in the netlist")
+
+
 def test_sizing_without_the_array_fails(tmp_path, run_check):
     gds, spice, sizing = stand_in(tmp_path)
     sizing.write_text(json.dumps({"arrays": [{"name": "other", "dc_states": []}]}))
@@ -416,6 +444,13 @@ def test_broken_tech_lef_fails(tmp_path, run_check, kind):
     lef = broken(tmp_path, "tech.tlef", kind)
     code, lines = run_check(*inputs, "--tech-lef", str(lef))
     assert_fails(code, lines)
+
+
+def test_tech_lef_without_layers_fails(tmp_path, run_check):
+    inputs = stand_in(tmp_path)
+    lef = tmp_path / "tech.tlef"
+    lef.write_text("VERSION 5.7 ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\nEND LIBRARY\n")
+    assert_fails(*run_check(*inputs, "--tech-lef", str(lef)), f"{lef}: no LAYER in the tech LEF")
 
 
 def test_tech_lef_without_a_met1_figure_fails(tmp_path, run_check):

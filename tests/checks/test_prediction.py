@@ -173,6 +173,33 @@ def test_log_without_a_needed_value_fails():
         prediction.parse_log(log, ["m5_gm", "m5_id", "v_nq"])
 
 
+# COMPARISON
+def operating_point():
+    figures = {"m5_gm": 13e-3, "m1_gm": 6.9e-3, "m7_id": 0.75e-3, "mref_id": 0.125e-3, "mrb_id": 0.042e-3,
+               "mlb_id": 0.031e-3, "supply_a": 1.7e-3}
+    figures.update({f"v_{net.lower()}": volts for net, volts in SIZING["bias"]["volts"].items()})
+    for device, cgs, cgso, cgd, cgdo in (("m5", 110e-15, 20e-15, 37e-15, 8e-15), ("m1", 68e-15, 17e-15, 22e-15, 8e-15)):
+        figures.update({f"{device}_cgs": cgs, f"{device}_cgso": cgso, f"{device}_cgd": cgd, f"{device}_cgdo": cgdo})
+    return figures
+
+
+def test_gate_capacitances_land_in_their_rows():
+    gains = {"gain_db": 16.0, "gain_int_db": 17.0}
+    rows = prediction.rows_of(prediction.predictions(SIZING), operating_point(), gains)
+    simulated = {row.figure: row.simulated for row in rows}
+    assert simulated["Cgs M5 table"] == pytest.approx(130.0)
+    assert simulated["Cgd M5"] == pytest.approx(45.0)
+    assert simulated["Cgs M1 table"] == pytest.approx(85.0)
+    assert simulated["Cgd M1"] == pytest.approx(30.0)
+    assert prediction.verdict(rows)[0] == 0
+
+
+def test_table_prints_predicted_before_simulated():
+    lines = prediction.table([prediction.Row("gm M5", "mS", 13.0, 10.0, True)])
+    assert lines[0].split()[1:3] == ["predicted", "simulated"]
+    assert lines[1].split() == ["gm", "M5", "(mS)", "13", "10", "+30.0", "25", "%", "FAIL"]
+
+
 # PENDING ROW
 @pytest.mark.parametrize("error, listed, code, start", [
     (30.0, True, 0, f"listed miss: {ROW}: "),

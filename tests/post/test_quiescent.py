@@ -128,6 +128,17 @@ def test_garbled_numbers(quiescent, run_post, record, damage, says):
     assert says in refused(run_post, quiescent, *OPTIONS)
 
 
+def test_first_non_finite_data_row_is_named(quiescent, run_post, record):
+    path = record()
+    lines = path.read_text().splitlines(keepends=True)
+    for number in (1000, 500):
+        fields = lines[number].split()
+        fields[3] = "nan"
+        lines[number] = " ".join(fields) + "\n"
+    path.write_text("".join(lines))
+    assert refused(run_post, quiescent, *OPTIONS).endswith("not finite in data row 500")
+
+
 def test_truncated_record(quiescent, run_post, record):
     path = record()
     text = path.read_text()
