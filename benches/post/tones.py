@@ -40,6 +40,11 @@ LINE_DB = 30
 TAU_RANGE = 0.1
 TAU_SHARE = 0.5     # of what the solved time constant moved a bin, held as its uncertainty
 
+# A decay is fitted only where it stands above the floor and this many of its own standard errors. The
+# error comes from the bins outside the lines, which on the bench's records leave it 3 to 5 dB above the
+# floor, so the floor alone would keep a decay of numerical noise on a record that has none.
+STANDARD_ERRORS = 5
+
 
 def corner_network(path, corner):
     try:
@@ -56,13 +61,14 @@ def corner_network(path, corner):
     if len(found) != 1:
         raise RecordError(f"sizing {path} has {len(found)} corners named {corner!r}, not one")
     figures = {}
-    # a load of 0 ohm is an ideal source, as in a behavioural test deck
-    for key, least in (("if_coupling_pf", 0.0), ("load_ohm", None)):
+    # A coupling of 0 pF marks DC-coupled IF ports, and a load of 0 ohm is an ideal source, as in a
+    # behavioural test deck.
+    for key, unit in (("if_coupling_pf", "pF"), ("load_ohm", "ohm")):
         number = found[0].get(key)
         valid = not isinstance(number, bool) and isinstance(number, (int, float)) and math.isfinite(number)
-        if not valid or not (number > least if least is not None else number >= 0):
-            kind = "a positive number" if least is not None else "a number of at least 0"
-            raise RecordError(f"sizing {path} gives {key} at {corner} as {number!r}, not {kind}")
+        if not valid or number < 0:
+            raise RecordError(f"sizing {path} gives {key} at {corner} as {number!r}, not a number of at least "
+                              f"0 {unit}")
         figures[key] = number
     return figures["if_coupling_pf"] * 1e-12, figures["load_ohm"]
 
@@ -116,38 +122,51 @@ class Fit:
         self.step = step
         mask = fitted_bins(self.count, step, f_lo)
 
-        def lines(signal):
-            return np.fft.irfft(np.fft.rfft(signal) * mask, n=self.count)
-
         decay = np.exp(-step * np.arange(self.count) / tau) if tau else np.zeros(self.count)
-        apart = decay - lines(decay)
+        self.decay_spectrum = np.fft.rfft(decay)
+        apart = decay - np.fft.irfft(self.decay_spectrum * mask, n=self.count)
         weight = apart @ apart
         self.decay_amplitude = (apart @ samples) / weight if weight > 0 else 0.0
         cleaned = samples - self.decay_amplitude * decay
         self.spectrum = np.fft.rfft(cleaned)
         self.dc = self.spectrum[0].real / self.count
 
-    def amplitude(self, frequency):
+        # STANDARD ERROR OF THE DECAY
+        # The amplitude is read from the bins outside the lines, so what is left in each of them is taken
+        # as that bin's noise, weighted by the decay's own power there.
+        outside = np.square(np.abs(self.decay_spectrum[~mask]))
+        left = np.square(np.abs(self.spectrum[~mask]))
+        total = outside.sum()
+        self.decay_error = math.sqrt(outside @ left / 2) / total if total > 0 else 0.0
+
+    def index(self, frequency):
         index = frequency * self.step * self.count
         if abs(index - round(index)) > 1e-6:
             raise RecordError(f"{frequency / 1e6:g} MHz is not a whole number of cycles in the window "
                               f"({index:.6f})")
-        return 2 * abs(self.spectrum[round(index)]) / self.count
+        return round(index)
+
+    def amplitude(self, frequency):
+        return 2 * abs(self.spectrum[self.index(frequency)]) / self.count
 
     def difference(self, other, frequency):
-        index = round(frequency * self.step * self.count)
+        index = self.index(frequency)
         return abs(self.spectrum[index] - other.spectrum[index]) / self.count
 
+    def decay_share(self, frequency):
+        """What a decay of unit amplitude puts into the bin, with DC counted as 2 |mean|."""
+        return 2 * abs(self.decay_spectrum[self.index(frequency)]) / self.count
 
-def solve_tau(signal, step, network_tau, f_lo, floor):
+
+def solve_tau(signal, step, network_tau, f_lo, resolution):
     def dc(factor):
         return Fit(signal, step, network_tau * factor, f_lo).dc
 
     low, high = dc(1 - TAU_RANGE), dc(1 + TAU_RANGE)
     if low * high <= 0:
         return network_tau * brentq(dc, 1 - TAU_RANGE, 1 + TAU_RANGE, xtol=1e-7)
-    # a decay too small to leave DC above the floor keeps the network's own time constant
-    if 2 * abs(dc(1.0)) <= floor:
+    # a decay too small to leave DC above its resolution keeps the network's own time constant
+    if 2 * abs(dc(1.0)) <= resolution:
         return network_tau
     raise RecordError(f"no time constant within {TAU_RANGE:.0%} of the IF port network's "
                       f"{network_tau * 1e9:.1f} ns leaves the ports without DC, so the record decays in a "
@@ -200,7 +219,8 @@ def measure(argv):
                           f"order {FLOOR_ORDER}, under the {FLOOR_BINS} that make a floor")
 
     coupling, load = corner_network(args.sizing, corner)
-    network_tau = time_constant(coupling, load, values)
+    coupled = coupling > 0
+    network_tau = time_constant(coupling, load, values) if coupled else 0.0
     settling = PLAIN_TAU if args.plain else FIT_TAU
 
     # WINDOW
@@ -224,24 +244,41 @@ def measure(argv):
     internal_signal = difference("v(ifp_int)", "v(ifn_int)")
 
     # FIT
-    if args.plain:
+    notes = []
+    read = [0.0, *named["IF tone"], *named["IM3"], *named["IM2"]]
+    tau = fitted = None
+    if not coupled:
+        notes.append(f"the IF ports are DC-coupled at {corner} (if_coupling_pf = 0), so no decay is fitted "
+                     f"and no time constant is printed")
+    elif args.plain:
         tau = network_tau
-        port = formula = Fit(port_signal, step, 0.0, values["f_lo"])
-        floor, floor_levels = floor_of(port, floor_mhz)
-        internal = Fit(internal_signal, step, 0.0, values["f_lo"])
     else:
         formula = Fit(port_signal, step, network_tau, values["f_lo"])
-        tau = solve_tau(port_signal, step, network_tau, values["f_lo"], floor_of(formula, floor_mhz)[0])
-        port = Fit(port_signal, step, tau, values["f_lo"])
-        floor, floor_levels = floor_of(port, floor_mhz)
-        internal = Fit(internal_signal, step, tau, values["f_lo"])
+        share = max(formula.decay_share(frequency) for frequency in read)
+        decay_level = abs(formula.decay_amplitude) * share
+        decay_limit = max(floor_of(formula, floor_mhz)[0], STANDARD_ERRORS * formula.decay_error * share)
+        if decay_level > decay_limit:
+            tau = fitted = solve_tau(port_signal, step, network_tau, values["f_lo"], decay_limit)
+        else:
+            # The coupling capacitors leave no DC between the ports. The DC is read beside the network's decay,
+            # because the raw mean also holds a decay under its resolution.
+            if 2 * abs(formula.dc) > decay_limit:
+                raise RecordError(f"V(IFP) - V(IFN) holds a steady DC of {formula.dc * 1e9:.4g} nV with no resolved "
+                                  f"decay, and 2 |DC| is above the decay's resolution of {decay_limit * 1e9:.4g} "
+                                  f"nV, but the coupling capacitors at {corner} ({coupling * 1e12:g} pF) leave "
+                                  f"no DC between the ports")
+            notes.append(f"no time constant, the decay at the IF port network's {network_tau * 1e9:.1f} ns puts "
+                         f"{decay_level * 1e9:.4g} nV into the bins read, under its resolution of "
+                         f"{decay_limit * 1e9:.4g} nV, so it is left out of the fit")
+    port = Fit(port_signal, step, fitted, values["f_lo"])
+    internal = Fit(internal_signal, step, fitted, values["f_lo"])
+    floor, floor_levels = floor_of(port, floor_mhz)
 
     # FLOOR
     floor_dbv = decibels(floor, "the floor")
     median_dbv = decibels(float(np.median(floor_levels)), "the median floor bin")
     line = int(np.argmax(floor_levels))
     line_dbv = decibels(floor_levels[line], "the largest floor bin")
-    notes = []
     if line_dbv > median_dbv + LINE_DB:
         notes.append(f"the floor bin at {floor_mhz[line]} MHz ({line_dbv:.1f} dBV) stands "
                      f"{line_dbv - median_dbv:.1f} dB above the median floor bin, a line that no listed "
@@ -249,10 +286,15 @@ def measure(argv):
 
     # MISFIT OF THE DECAY
     # A share of what solving the time constant moved a bin is held as what the decay model may still
-    # lack there. In the plain transform the decay's leakage falls off as one pole from the DC bin.
+    # lack there. In the plain transform the decay's leakage falls off as one pole from the DC bin. A
+    # decay left out may hold up to its resolution, shared among the bins as the decay's own spectrum.
     def resolution(frequency):
-        if args.plain:
+        if not coupled:
+            moved = 0.0
+        elif args.plain:
             moved = 2 * abs(port.dc) / abs(1 + 2j * math.pi * frequency * network_tau)
+        elif fitted is None:
+            moved = decay_limit * formula.decay_share(frequency) / share
         else:
             moved = TAU_SHARE * port.difference(formula, frequency)
         return max(floor, moved)
@@ -305,9 +347,13 @@ def measure(argv):
         "floor_dbv": floor_dbv,
         "im2_floor_dbv": im2_limit_dbv,
         "settle_us": start * 1e6,
-        "tau_ns": tau * 1e9,
-        "network_tau_ns": network_tau * 1e9,
     })
+    if not coupled:
+        figures["if_dc_mv"] = port.dc * 1e3
+    if tau is not None:
+        figures["tau_ns"] = tau * 1e9
+    if coupled:
+        figures["network_tau_ns"] = network_tau * 1e9
     return figures, notes
 
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -14,7 +16,7 @@ TRAN = re.compile(r"^tran .*$", re.M)
 HELD = re.compile(r"^\.options trtol=100\n", re.M)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 COUNT = re.compile(r"^\s*(Accepted|Rejected) timepoints\s*=\s*(\d+)", re.M)
-CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
+ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
 FIGURES = ("gain_db", "iip3_dbm", "iip2_dbm", "im3_dbv", "floor_dbv", "im2_floor_dbv", "tau_ns")
 
 # FORMS OF THE CONVERSION BENCH
@@ -70,18 +72,56 @@ def read_run(folder):
             figures["error"] = line[len("error: "):]
     log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
     counts = dict(COUNT.findall(log))
-    cpu = CPU.findall(log)
-    if "Rejected" not in counts or not cpu:
+    analysis = ANALYSIS.findall(log)
+    if "Rejected" not in counts or not analysis:
         raise StudyError(f"{folder / 'run.log'} has no rusage lines")
     figures["rejected"] = int(counts["Rejected"])
-    figures["cpu_s"] = float(cpu[-1])
+    figures["analysis_s"] = float(analysis[-1])
     return figures
 
 
+def usage_file(output):
+    return output.parent / f"{output.name}.rusage"
+
+
+def read_usage(output):
+    path = usage_file(output)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    usage = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            raise StudyError(f"{path}: unreadable line '{line}'")
+        try:
+            usage[match[1]] = float(match[2])
+        except ValueError:
+            raise StudyError(f"{path}: {match[1]} is not a number") from None
+    if set(usage) != {"cpu_s", "wall_s"}:
+        raise StudyError(f"{path} must give cpu_s and wall_s")
+    return usage
+
+
+def measured(command, log):
+    start = time.monotonic()
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+
+    # The child is reaped here rather than by Popen, because only wait4 returns its rusage. That
+    # rusage holds the descendants it waited for as well, which is where ngspice and the post-processing run.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start
+
+
 def simulate(config, out, name, corner, samples):
-    command = ["signoff", "sim", str(config), name, "--corner", corner, "--samples", str(samples), "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return name, corner, result
+    # -j 1 runs the samples of a job one after the other, so --jobs bounds the ngspice runs at once
+    command = ["signoff", "sim", str(config), name, "--corner", corner, "--samples", str(samples),
+               "-j", "1", "--out", str(out)]
+    log = ROOT / out.parent / f"{out.name}.log"
+    _, cpu, wall = measured(command, log)
+    (ROOT / usage_file(out)).write_text(f"cpu_s = {cpu:.3f}\nwall_s = {wall:.3f}\n")
+    return name, corner, log.read_text()
 
 
 def main(argv=None):
@@ -89,12 +129,12 @@ def main(argv=None):
     parser.add_argument("--forms", nargs="+", default=list(FORMS), choices=list(FORMS))
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
     parser.add_argument("--samples", type=int, default=2, help="Monte Carlo samples at tt (0, or 2 or more)")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim jobs at once, each one ngspice run at a time")
     parser.add_argument("--table", action="store_true", help="print the table of the last runs and run nothing")
     args = parser.parse_args(argv)
 
     folder = Path("build/studies/conversion_forms")
-    (ROOT / folder).mkdir(parents=True, exist_ok=True)
+    (ROOT / folder / "runs").mkdir(parents=True, exist_ok=True)
     deck_text = (ROOT / DECK).read_text()
     for name in args.forms:
         tran, held, sparse, _ = FORMS[name]
@@ -111,23 +151,31 @@ def main(argv=None):
     failed = []
     if not args.table:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            for name, corner, result in pool.map(lambda job: simulate(config, *job),
-                                                 [(out, *job) for out, job in zip(outputs, jobs)]):
-                if "SIGNOFF ERROR" in result.stdout + result.stderr:
-                    failed.append(f"{name} {corner}: {(result.stdout + result.stderr).strip().splitlines()[-1]}")
+            for name, corner, log in pool.map(lambda job: simulate(config, *job),
+                                              [(out, *job) for out, job in zip(outputs, jobs)]):
+                if "SIGNOFF ERROR" in log:
+                    failed.append(f"{name} {corner}: {log.strip().splitlines()[-1]}")
 
     # TABLE
-    print("| Form | Run | " + " | ".join(FIGURES) + " | rejected | CPU s |")
-    print("|---" * (len(FIGURES) + 4) + "|")
+    # A job's CPU is shared equally among its runs, because the runs of one signoff process cannot be told apart.
+    print("| Form | Run | " + " | ".join(FIGURES) + " | rejected | CPU s | analysis wall s |")
+    print("|---" * (len(FIGURES) + 5) + "|")
     for output, (name, _, _) in zip(outputs, jobs):
         runs = ROOT / output / "spec" / name
-        for run in sorted(path for path in runs.iterdir() if path.is_dir()) if runs.is_dir() else []:
+        runs = sorted(path for path in runs.iterdir() if path.is_dir()) if runs.is_dir() else []
+        usage = read_usage(ROOT / output) if runs else {}
+        for run in runs:
             figures = read_run(run)
             cells = [f"{figures[key]:.4f}" if key in figures else "" for key in FIGURES[:3]]
             cells += [f"{figures[key]:.1f}" if key in figures else "" for key in FIGURES[3:]]
             if "error" in figures:
                 cells[0] = "refused: " + figures["error"][:60]
-            print(f"| {name} | {run.name} | " + " | ".join(cells) + f" | {figures['rejected']} | {figures['cpu_s']:.1f} |")
+            cpu = usage["cpu_s"] / len(runs)
+            print(f"| {name} | {run.name} | " + " | ".join(cells) +
+                  f" | {figures['rejected']} | {cpu:.1f} | {figures['analysis_s']:.1f} |")
+    print()
+    print("CPU s: user and system time of the signoff sim job and its children, from wait4, over the job's runs")
+    print("analysis wall s: ngspice's Total analysis time, which is elapsed time")
     for line in failed:
         print(f"failed: {line}")
     return 1 if failed else 0

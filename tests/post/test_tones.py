@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -85,15 +86,18 @@ def sizing(tmp_path):
 @pytest.fixture
 def conversion(tmp_path, write_record, steps):
     def build(tones=BALANCED, rf=RF, end=END, decays=((DECAY, TAU),), extra=None, names=None, ragged=False,
-              offset=0.013e-12, floor=FLOOR, noise=NOISE):
+              offset=0.013e-12, floor=FLOOR, noise=NOISE, seed=7, step=STEP, begin=0.0):
         if ragged:
             time = steps(0.0, end, 25e-12, 75e-12, seed=4)
         else:
-            time = np.append(offset + STEP * np.arange(int((end - offset) / STEP) + 1), end)
+            time = np.append(offset + step * np.arange(int((end - offset) / step) + 1), end)
             time = time[np.concatenate([np.diff(time) > 1e-15, [True]])]
+        # a late opening keeps a 10 ps record small
+        time = time[time >= begin]
         rf_difference = rf[0] * np.cos(2 * np.pi * F_RF1 * time + 0.3) + rf[1] * np.cos(2 * np.pi * F_RF2 * time + 1.1)
         internal = tone_sum(time, tones)
-        port = PORT_GAIN * internal + floor_lines(time, floor) + noise * np.random.default_rng(7).standard_normal(len(time))
+        port = PORT_GAIN * internal + floor_lines(time, floor)
+        port = port + noise * np.random.default_rng(seed).standard_normal(len(time))
         for amplitude, tau in decays:
             port = port + amplitude * np.exp(-time / tau)
             internal = internal + 0.02 * amplitude * np.exp(-time / tau)
@@ -280,6 +284,165 @@ def test_an_unlisted_tone_off_the_bins_raises_the_floor(tones, run_post, convers
     assert figures.get("floor_dbv", 0) > 20 * math.log10(FLOOR) + 10 or code == 1, lines
 
 
+# RECORDS WITHOUT A DECAY
+DROPPED = re.compile(r"note: no time constant, the decay at the IF port network's (\S+) ns puts (\S+) nV into "
+                     r"the bins read, under its resolution of (\S+) nV, so it is left out of the fit")
+LATE = END - 1.01e-6    # opening of a 10 ps record, 10 ns before the window
+HEAVY = 1e-7    # V rms, which leaves the decay's standard error about 1.8 times the floor, as on the bench (1.4 to 1.8)
+
+
+def window_level(amplitude, tau=TAU):
+    """2 |mean| in the window of a decay of this amplitude at t = 0."""
+    count = round(1e-6 / STEP)
+    mean = (1 - math.exp(-count * STEP / tau)) / (count * (1 - math.exp(-STEP / tau)))
+    return 2 * amplitude * math.exp(-(END - 1e-6) / tau) * mean
+
+
+def dropped(lines):
+    notes = [DROPPED.fullmatch(line) for line in lines if line.startswith("note: no time constant")]
+    assert len(notes) <= 1 and all(notes), lines
+    return [float(value) for value in notes[0].groups()] if notes else None
+
+
+@pytest.mark.parametrize("step_ps", [50, 10])
+def test_a_record_without_a_decay_prints_no_time_constant(tones, run_post, conversion, sizing, step_ps):
+    conversion(decays=(), step=step_ps * 1e-12, begin=LATE)
+    code, lines, figures = post(run_post, tones, sizing, "--step-ps", step_ps)
+    assert code == 0, lines
+    assert "tau_ns" not in figures and "if_dc_mv" not in figures
+    assert figures["network_tau_ns"] == pytest.approx(TAU * 1e9)
+    for name, value in expected(BALANCED).items():
+        assert figures[name] == pytest.approx(value, abs=0.02), name
+    network_tau_ns, level_nv, limit_nv = dropped(lines)
+    assert network_tau_ns == pytest.approx(TAU * 1e9, abs=0.05)
+    assert level_nv < limit_nv == pytest.approx(FLOOR * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("step_ps, dc", [(50, 1e-6), (10, -1e-6)])
+def test_a_steady_dc_between_coupled_ports_is_refused(tones, run_post, conversion, sizing, step_ps, dc):
+    conversion(decays=(), extra=lambda time: dc, step=step_ps * 1e-12, begin=LATE)
+    message = refused(run_post, tones, *OPTIONS, "--sizing", sizing(), "--corner", "tt", "--step-ps", step_ps)
+    match = re.fullmatch(r"error: V\(IFP\) - V\(IFN\) holds a steady DC of (\S+) nV with no resolved decay, and "
+                         r"2 \|DC\| is above the decay's resolution of (\S+) nV, but the coupling capacitors at tt "
+                         r"\(5 pF\) leave no DC between the ports", message)
+    assert match, message
+    assert float(match.group(1)) == pytest.approx(dc * 1e9, rel=1e-3)
+    assert float(match.group(2)) == pytest.approx(FLOOR * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin_db, passes", [(0.1, False), (-0.1, True)])
+def test_a_steady_dc_at_the_floor(tones, run_post, conversion, sizing, sign, margin_db, passes):
+    dc = sign * FLOOR * 10 ** (margin_db / 20) / 2
+    conversion(decays=(), extra=lambda time: dc, noise=0)
+    code, lines, figures = post(run_post, tones, sizing)
+    if passes:
+        assert code == 0, lines
+        assert "tau_ns" not in figures and dropped(lines)
+    else:
+        assert code == 1 and figures == {}
+        assert len(lines) == 1 and lines[0].startswith(f"error: V(IFP) - V(IFN) holds a steady DC of {dc * 1e9:.4g} nV")
+
+
+@pytest.mark.parametrize("margin_db, solved", [(0.1, True), (-0.1, False)])
+def test_a_decay_at_the_floor(tones, run_post, conversion, sizing, margin_db, solved):
+    level = FLOOR * 10 ** (margin_db / 20)
+    conversion(decays=((level / window_level(1.0), TAU),), noise=0)
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    if solved:
+        assert figures["tau_ns"] == pytest.approx(TAU * 1e9, rel=1e-3)
+        assert dropped(lines) is None
+    else:
+        assert "tau_ns" not in figures
+        network_tau_ns, level_nv, limit_nv = dropped(lines)
+        assert level_nv == pytest.approx(level * 1e9, rel=1e-3)
+        assert limit_nv == pytest.approx(FLOOR * 1e9, rel=1e-3)
+    assert figures["iip2_dbm"] == pytest.approx(expected(BALANCED)["iip2_dbm"], abs=0.01)
+
+
+def test_the_decay_error_matches_the_scatter_of_its_amplitude(tones):
+    time = STEP * np.arange(20000)
+    rng = np.random.default_rng(11)
+    for shape in ("white", "falling"):
+        amplitudes, errors = [], []
+        for _ in range(40):
+            noise = HEAVY * rng.standard_normal(len(time))
+            if shape == "falling":
+                spectrum = np.fft.rfft(noise)
+                spectrum /= 1 + np.square(np.arange(len(spectrum)) / 100)
+                noise = np.fft.irfft(spectrum, n=len(time))
+            samples = 1e-5 * np.exp(-time / TAU) + 0.04 * np.cos(2 * np.pi * 4e6 * time) + noise
+            fit = tones.Fit(samples, STEP, TAU, F_LO)
+            amplitudes.append(fit.decay_amplitude)
+            errors.append(fit.decay_error)
+        # 40 draws know a standard deviation to about 11 %
+        assert np.std(amplitudes) == pytest.approx(np.mean(errors), rel=0.3), shape
+        assert np.mean(amplitudes) == pytest.approx(1e-5, abs=3 * np.mean(errors) / math.sqrt(40)), shape
+
+
+def test_a_decay_of_noise_alone_is_left_out(tones, run_post, conversion, sizing):
+    levels = []
+    for seed in range(1, 7):
+        conversion(decays=(), noise=HEAVY, seed=seed)
+        code, lines, figures = post(run_post, tones, sizing)
+        assert code == 0, lines
+        assert "tau_ns" not in figures
+        network_tau_ns, level_nv, limit_nv = dropped(lines)
+        assert limit_nv > 5 * FLOOR * 1e9
+        levels.append(level_nv)
+        # the decay left out may hold its resolution, shared into the IM2 bin as one pole
+        ratio = math.exp(-STEP / TAU)
+        share = abs(1 - ratio) / abs(1 - ratio * np.exp(-2j * np.pi * IM2 * STEP))
+        assert figures["im2_floor_dbv"] == pytest.approx(20 * math.log10(limit_nv * 1e-9 * share), abs=0.01)
+    # the floor alone would have kept a decay of noise
+    assert max(levels) > FLOOR * 1e9
+
+
+@pytest.mark.parametrize("margin_db, solved", [(0.1, True), (-0.1, False)])
+def test_a_decay_at_its_standard_error(tones, run_post, conversion, sizing, records_module, margin_db, solved):
+    path = conversion(decays=(), noise=HEAVY, seed=3)
+    time, columns = records_module.read_record(path, ["v(ifp)", "v(ifn)"])
+    window = records_module.resample(time, columns["v(ifp)"] - columns["v(ifn)"], END - 1e-6, STEP, 20000)
+    fit = tones.Fit(window, STEP, TAU, F_LO)
+    limit = tones.STANDARD_ERRORS * fit.decay_error
+    assert window_level(limit * math.exp((END - 1e-6) / TAU)) > 5 * FLOOR
+
+    # the added decay leaves the bins outside the lines, and so the error, as they were
+    amplitude = limit * 10 ** (margin_db / 20) - fit.decay_amplitude
+    conversion(decays=((amplitude * math.exp((END - 1e-6) / TAU), TAU),), noise=HEAVY, seed=3)
+    code, lines, figures = post(run_post, tones, sizing)
+    assert code == 0, lines
+    if solved:
+        assert figures["tau_ns"] == pytest.approx(TAU * 1e9, rel=tones.TAU_RANGE)
+        assert dropped(lines) is None
+    else:
+        assert "tau_ns" not in figures
+        network_tau_ns, level_nv, limit_nv = dropped(lines)
+        assert level_nv == pytest.approx(limit_nv * 10 ** (margin_db / 20), rel=1e-3)
+
+
+# DC-COUPLED PORTS
+DC_COUPLED = {"corners": [{"name": "tt", "if_coupling_pf": 0, "load_ohm": R_SOURCE}]}
+
+
+@pytest.mark.parametrize("step_ps, dc, extra", [(50, -2.5e-3, ()), (50, 1.25e-3, ("--plain",)), (10, 0.8e-3, ())])
+def test_dc_coupled_ports_report_the_offset(tones, run_post, conversion, sizing, step_ps, dc, extra):
+    # the window opens at 0.1 us, before 2 time constants of any coupling network
+    conversion(decays=(), extra=lambda time: dc, step=step_ps * 1e-12, end=1.1e-6, begin=0.09e-6)
+    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing(DC_COUPLED), "--corner", "tt",
+                                    "--step-ps", step_ps, *extra)
+    assert code == 0, lines
+    assert figures["if_dc_mv"] == pytest.approx(dc * 1e3, rel=1e-5)
+    assert "tau_ns" not in figures and "network_tau_ns" not in figures
+    assert figures["settle_us"] == pytest.approx(0.1)
+    for name, value in expected(BALANCED).items():
+        assert figures[name] == pytest.approx(value, abs=0.02), name
+    assert [line for line in lines if line.startswith("note:")] == [
+        "note: the IF ports are DC-coupled at tt (if_coupling_pf = 0), so no decay is fitted and no time "
+        "constant is printed"]
+
+
 # FLOOR
 def test_the_floor_bins_skip_every_product_up_to_seventh_order(tones):
     bins = tones.floor_bins({"f_lo": F_LO, "f_rf1": F_RF1, "f_rf2": F_RF2})
@@ -313,7 +476,7 @@ def test_im2_over_the_true_floor_resolves_with_im5_present(tones, run_post, conv
     conversion(tones=content, decays=())
     code, lines, figures = post(run_post, tones, sizing)
     assert code == 0, lines
-    notes = [line for line in lines if line.startswith("note:")]
+    notes = [line for line in lines if line.startswith("note:") and not line.startswith("note: no time constant")]
     if resolved:
         assert figures["iip2_dbm"] == pytest.approx(expected(content)["iip2_dbm"], abs=0.05)
         assert notes == []
@@ -428,7 +591,7 @@ def test_missing_corner(tones, run_post, conversion, sizing):
     ({"corners": {}}, "has no corners"),
     ({"corners": [{"name": "tt", "load_ohm": 1000.0}]}, "if_coupling_pf"),
     ({"corners": [{"name": "tt", "if_coupling_pf": "5", "load_ohm": 1000.0}]}, "if_coupling_pf"),
-    ({"corners": [{"name": "tt", "if_coupling_pf": 0, "load_ohm": 1000.0}]}, "if_coupling_pf"),
+    ({"corners": [{"name": "tt", "if_coupling_pf": -5.0, "load_ohm": 1000.0}]}, "if_coupling_pf"),
     ({"corners": [{"name": "tt", "if_coupling_pf": 5.0, "load_ohm": -1.0}]}, "load_ohm"),
     ({"corners": [{"name": "tt", "if_coupling_pf": 5.0}]}, "load_ohm"),
     ({"corners": [{"name": "tt", "if_coupling_pf": 5.0, "load_ohm": 1.0}] * 2}, "2 corners named 'tt'"),
@@ -436,6 +599,31 @@ def test_missing_corner(tones, run_post, conversion, sizing):
 def test_sizing_without_the_corner_network(tones, run_post, conversion, sizing, content, says):
     conversion()
     assert says in refused(run_post, tones, *OPTIONS, "--sizing", sizing(content), "--corner", "tt")
+
+
+@pytest.mark.parametrize("key, number, unit", [
+    ("if_coupling_pf", -0.001, "pF"), ("if_coupling_pf", "5", "pF"), ("if_coupling_pf", True, "pF"),
+    ("if_coupling_pf", None, "pF"), ("if_coupling_pf", float("inf"), "pF"),
+    ("load_ohm", -0.001, "ohm"), ("load_ohm", "1000", "ohm"), ("load_ohm", None, "ohm"),
+])
+def test_the_refused_corner_network_names_key_corner_and_range(tones, run_post, sizing, key, number, unit):
+    corner = {"name": "tt", "if_coupling_pf": C_COUPLE * 1e12, "load_ohm": R_SOURCE}
+    if number is None:
+        del corner[key]
+    else:
+        corner[key] = number
+    path = sizing({"corners": [corner]})
+    message = refused(run_post, tones, *OPTIONS, "--sizing", path, "--corner", "tt")
+    assert message == f"error: sizing {path} gives {key} at tt as {number!r}, not a number of at least 0 {unit}"
+
+
+def test_a_load_of_0_ohm_is_taken(tones, run_post, conversion, sizing):
+    network = R_LOAD * (C_COUPLE + C_LOAD)
+    conversion(decays=((DECAY, network),))
+    content = {"corners": [{"name": "tt", "if_coupling_pf": C_COUPLE * 1e12, "load_ohm": 0}]}
+    code, lines, figures = run_post(tones, *OPTIONS, "--sizing", sizing(content), "--corner", "tt")
+    assert code == 0, lines
+    assert figures["network_tau_ns"] == pytest.approx(network * 1e9)
 
 
 def test_garbled_or_missing_sizing(tones, run_post, conversion, sizing, tmp_path):

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,7 @@ LOG = """Total analysis time (seconds) = 35.2
 Accepted timepoints = 33008
 Rejected timepoints = 0
 """
+BUSY = "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end:\n    pass\n"
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +52,7 @@ def test_a_run_reads_its_figures_and_its_cost(forms, tmp_path):
     (tmp_path / "post.log").write_text("gain_db = 14.8448\niip3_dbm = 0.283\nnote: iip2_dbm unresolved\n")
     (tmp_path / "run.log").write_text(LOG)
     figures = forms.read_run(tmp_path)
-    assert figures == {"gain_db": 14.8448, "iip3_dbm": 0.283, "rejected": 0, "cpu_s": 35.2}
+    assert figures == {"gain_db": 14.8448, "iip3_dbm": 0.283, "rejected": 0, "analysis_s": 35.2}
 
 
 def test_a_refused_record_is_kept_as_such(forms, tmp_path):
@@ -68,3 +70,29 @@ def test_a_run_without_its_logs_fails(forms, tmp_path, post, log):
         (tmp_path / "run.log").write_text(log)
     with pytest.raises(forms.StudyError):
         forms.read_run(tmp_path)
+
+
+def test_a_job_reads_its_cpu_and_wall_time(forms, tmp_path):
+    (tmp_path / "short_50ps_tt.rusage").write_text("cpu_s = 29.512\nwall_s = 31.004\n")
+    assert forms.read_usage(tmp_path / "short_50ps_tt") == {"cpu_s": 29.512, "wall_s": 31.004}
+
+
+@pytest.mark.parametrize("text", [None, "cpu_s = 29.5\n", "cpu_s = 29.5\nwall_s = 3l.0\n",
+                                  "cpu_s = 29.5\nwall_s = 31.0\nkilled\n", ""])
+def test_a_job_without_a_readable_cpu_figure_fails(forms, tmp_path, text):
+    if text is not None:
+        (tmp_path / "short_50ps_tt.rusage").write_text(text)
+    with pytest.raises(forms.StudyError):
+        forms.read_usage(tmp_path / "short_50ps_tt")
+
+
+def test_the_cpu_of_a_job_holds_its_grandchildren(forms, tmp_path):
+    command = [sys.executable, "-c", f"import subprocess, sys; subprocess.run([sys.executable, '-c', {BUSY!r}])"]
+    code, cpu, wall = forms.measured(command, tmp_path / "job.log")
+    assert code == 0 and 0.5 <= cpu < 2 and wall > 0
+
+
+def test_a_job_keeps_its_exit_code_and_its_output(forms, tmp_path):
+    command = [sys.executable, "-c", "import sys; print('SIGNOFF ERROR: no such bench'); sys.exit(2)"]
+    code, _, _ = forms.measured(command, tmp_path / "job.log")
+    assert code == 2 and "SIGNOFF ERROR" in (tmp_path / "job.log").read_text()
