@@ -491,9 +491,9 @@ After the sizer landed, a reviewer with no part in it read the sizer, the benche
    * - B1 (extracted block)
      - With Magic's rc netlists of both arrays in place of M1 to M8, one run of the short conversion bench took 481 CPU s against 34.5 s on the schematic, and one quiescent run 216 s against 13.0 s, so the sign-off's 46 conversion and 46 quiescent runs would take 534 CPU minutes. Magic's capacitance-only netlists with the fingers merged run in the schematic's time, but against the rc netlists they read the gain 0.65 dB high, IIP3 0.72 dB low, the supply current 2.2 % high and the LO-to-IF isolation 52.8 dB high, because they lack the wiring resistance beside the degeneration and under the tails, and the imbalance of the two sides.
      - high
-     - The block's benches simulate the arrays lumped by benches/netlists/lump_wiring.py from Magic's rc netlists, with the fingers of each device merged into one instance and each net's wiring resistance reduced to the resistance matrix of the mean finger drops at each device terminal. The lumped arrays hold 8 devices, 38 resistors and all 890.51 fF of Magic's wiring capacitance, and at tt they are within 0.012 dB of gain, 0.025 dB of IIP3, 0.001 % of supply current and 0.17 dB of isolation of the rc netlists. A conversion run takes 35.0 CPU s and a quiescent run 13.6 s, about 37 CPU minutes for the 46 and 46 runs.
-     - The tt conversion and quiescent runs of the schematic, the rc, capacitance-only and lumped netlists in the note "Matched arrays", section "Netlist of the block's benches", with benches/post/tones.py and quiescent.py. signoff's pex with the lumped netlists as the arrays' own extraction, which matches them to the schematic. tests/netlists for both netlist writers.
-     - measured at tt; other corners and the configuration's ``extracted`` entries are step 3
+     - The block's benches simulate the arrays lumped by benches/netlists/lump_wiring.py from Magic's rc netlists, with the fingers of each device merged into one instance and each net's wiring resistance reduced to the resistance matrix of the mean finger drops at each device terminal. The lumped arrays hold 8 devices, 44 resistors and all 890.51 fF of Magic's wiring capacitance, and at tt they are within 0.012 dB of gain, 0.028 dB of IIP3, 0.001 % of supply current and 0.18 dB of isolation of the rc netlists. A conversion run takes 32.1 CPU s and a quiescent run 12.6 s, about 34 CPU minutes for the 46 and 46 runs.
+     - benches/studies/lumped_bounds.py at tt, ff_hot and ff_hot_1v89, in the note "Matched arrays", section "Netlist of the block's benches". The capacitance-only netlists were measured once at tt when the netlist was chosen. signoff's pex with the lumped netlists as the arrays' own extraction, which matches them to the schematic. tests/netlists for the netlist writers.
+     - measured at tt, ff_hot and ff_hot_1v89 (E2 below); the block's benches run on its own extraction once it is laid out, in step 3
    * - B2
      - The device table starts at a drain voltage of 0.2 V and stops at 0.4 V, so a gm/Id 20 request is refused at 0.199 V and the quad at 0.47 V is read off the grid.
      - low
@@ -536,3 +536,123 @@ After the sizer landed, a reviewer with no part in it read the sizer, the benche
      - Open for the whole-block layout, which will redraw the array wiring; a resistance balance of the matched pairs belongs with the pair balance check there.
      - The rc and lumped runs in the note "Matched arrays", section "Netlist of the block's benches".
      - open
+
+Review of the bench budget and the block's bench netlist
+--------------------------------------------------------
+
+After the short conversion form, the held step, KLU and the lumped netlist of the extracted arrays landed, a reviewer with no part in them read the change and confirmed faults by runs, beside a study of what extraction costs the gain, a peer's sky130 mixer run through the project's benches, and a random draw of 30 mutations (seed 61703, 18 of 29 non-equivalent caught). E1, the gain that the drawn arrays take, is the sizer's next step and stands open here with the figures of the runs below.
+
+.. list-table:: Findings of the bench-budget review
+   :header-rows: 1
+   :widths: 5 25 7 27 26 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - E1
+     - With Magic's rc netlists of both arrays in place of M1 to M8, the gain is 8.85 dB at ff_hot (10.49 on the schematic) and 9.17 dB at ff_hot_1v89 (10.79), and 13.09 dB at tt (14.84). At tt the review split the loss into wiring capacitance 1.07 dB (A and B 0.57, the RF gates 0.50, the tail nets 0.30, VSS 0.23, each removed alone), wiring resistance 0.66 dB (the tail nets 0.49) and junction areas 0.13 dB. The design meets the gain row on the schematic only.
+     - high
+     - Open. The sizer is to count the arrays' drawn parasitics from the tiler's own geometry and the design to hold the row with margin on that prediction at every corner. The sizer note says that the gain row is met on the schematic only.
+     - ``python3 benches/studies/lumped_bounds.py --corners tt,ff_hot,ff_hot_1v89``: 8.850 dB at ff_hot and 9.170 dB at ff_hot_1v89 on the rc arrays, 8.841 and 9.168 dB on the lumped ones (note "Matched arrays", section "Netlist of the block's benches").
+     - open
+   * - E2
+     - The block's schematic is flat, so ``extracted =`` on the arrays never reaches its benches, and lump_wiring.py stopped on a whole block's extraction: an inner net such as SA was "no port of the cell", and a kit resistor line could not be read.
+     - high
+     - lump_wiring.py lumps every net to the node of its own name, port or inner, passes the kit's resistors and MIM capacitors through with their terminals lumped as a transistor's are, and gives each device's body a node of its own. It refuses a ground tie under 1e12 ohm, a realised network that moves any path resistance by more than 0.1 %, and capacitance moved across more than 20 ps of wiring. benches/netlists/substitute_arrays.py writes the block flat with the extracted arrays in place of the transistors that their fingers add up to, and benches/studies/lumped_bounds.py runs the bounds from it.
+     - tests/netlists/test_lump_wiring.py: an inner net, a net without a node of its own name, a kit resistor and a MIM capacitor on lumped nets, terminals on the net's own node, an element outside the subcircuit, parallel devices that differ in one terminal, each threshold just under and just over (ground tie, zero path, coupling share), a reduction that opens a path, moved capacitance 0.5 % either side of its limit, the most moved net named in both orders, broken passives. tests/netlists/test_substitute_arrays.py: a flat block with an inner net reduced to its hand values, and seven broken inputs. The bounds at tt, ff_hot and ff_hot_1v89 (gain within 0.012 dB, IIP3 0.031 dB, supply 0.64 %, isolation 0.24 dB of the rc netlist). signoff's pex accepts the lumped arrays as their own extraction.
+     - done; the block's own extraction takes the same path once it is laid out
+   * - E3
+     - The sizer note said that the gain at ff_hot is held with 0.49 dB to spare. On the drawn arrays it is 8.85 dB.
+     - medium
+     - The sizer note states the margin as one of the schematic and gives the gain on the drawn arrays at ff_hot and ff_hot_1v89. E1 records the review's figures.
+     - The note "Sizer and whole-block schematic", section "Schematic over the corners".
+     - done
+   * - E4
+     - A record without a decay was accepted or refused by numerical noise: a DC-coupled peer mixer was refused in 17 of 18 runs (6.4 nV of DC against half a floor of 3.6 nV), and the one accepted printed a time constant of 260.9 ns that the circuit lacks. A sizing without a coupling capacitor could not be written.
+     - medium
+     - tones.py keeps the decay only where its level exceeds the larger of the floor and 5 of its standard errors, and otherwise prints no time constant, adds the decay's resolution to the bins read, and refuses a steady DC above that resolution on coupled ports. ``if_coupling_pf = 0`` marks DC-coupled ports, which are fitted without a decay and print their DC as if_dc_mv.
+     - tests/post/test_tones.py: records without a decay at 50 and 10 ps, a steady DC on coupled ports (refused) and on DC-coupled ports (printed, within 1e-5 of the value put in, in both signs and at 10 ps), a decay and a DC 0.1 dB either side of their resolution, the standard error against the scatter of 40 draws, and every earlier record with its earlier figures. 22 tt records of the schematic give the earlier figures to the printed digit.
+     - done
+   * - E5
+     - The "CPU s" of the forms table was ngspice's total analysis time, which counts elapsed time: 43.2 s against 22.1 s of CPU on a shared machine.
+     - low
+     - benches/studies/conversion_forms.py takes each run's user and system time from wait4 of its ``signoff sim`` process and keeps the analysis time as a column of wall time. benches/studies/lumped_bounds.py times each ngspice run the same way.
+     - tests/studies/test_conversion_forms.py and test_lumped_bounds.py count a grandchild that burns CPU. The forms table in the note "Conversion and quiescent benches", whose other 108 figures repeat to the printed digit.
+     - done
+   * - E6
+     - The lumped netlist reads IIP2 2.85 dB below the rc netlist at tt and 1.49 dB at ff_hot, and its merged devices get the kit's corner threshold shift of their whole width (-20.6 mV at ff against -23.2 mV for a 5 um finger), so the supply current reads 0.6 % low at the hot corners. No bound covers either.
+     - low
+     - Both are stated beside the bounds. IIP2 is bounded once it is reported from extracted runs. The schematic carries the same merged shift.
+     - The bounds run: IIP2 2.90 dB low at tt, 1.43 dB at ff_hot and 1.46 dB at ff_hot_1v89; supply 0.001 %, 0.64 % and 0.61 % low. ``python3 benches/studies/run.py --study threshold``: the merged device 2.545 mV above its finger at ff and below it at ss, equal at tt (note "Studies on bare branches", section "Threshold of a merged device"), held by tests/studies/test_merged_threshold.py.
+     - stated
+   * - N01
+     - checks/prediction.py: the quad's Cgs and Cgd swapped, so a passing check turns to +467 %.
+     - high
+     - A test.
+     - tests/checks/test_prediction.py test_gate_capacitances_land_in_their_rows
+     - done
+   * - N05
+     - checks/centroid.py: fingers of one device on different nets accepted.
+     - high
+     - A test.
+     - tests/checks/test_centroid.py test_fingers_on_different_nets_fail, which also fails with the branch's condition made false.
+     - done
+   * - N06
+     - checks/prediction.py: the predicted and simulated columns swapped in the printed table.
+     - medium
+     - A test.
+     - tests/checks/test_prediction.py test_table_prints_predicted_before_simulated
+     - done
+   * - N10
+     - benches/netlists/lump_wiring.py: an element outside a subcircuit lumped silently.
+     - high
+     - A test.
+     - tests/netlists/test_lump_wiring.py test_an_element_outside_the_subcircuit_fails
+     - done
+   * - N12
+     - checks/current_density.py: the first device skipped, so a gate-count mismatch passes at half the current.
+     - high
+     - A test.
+     - tests/checks/test_current_density.py test_gate_count_mismatch_fails
+     - done
+   * - N13
+     - checks/current_density.py: a tech LEF without layers gives another message.
+     - low
+     - A test.
+     - tests/checks/test_current_density.py test_tech_lef_without_layers_fails
+     - done
+   * - N14
+     - checks/current_density.py: the first layer's grid (li1) never checked.
+     - high
+     - A test. The kit gives li1 no figure, so li1 is printed and not judged, and the test holds the printed figure against a hand value (0.15 mA over a 0.34 um strap, 0.441 mA/um).
+     - tests/checks/test_current_density.py test_li1_strap_carries_current_over_width
+     - done
+   * - N15
+     - checks/centroid.py: lower-case labels no longer matched.
+     - medium
+     - A test.
+     - tests/checks/test_centroid.py test_lower_case_labels_pass
+     - done
+   * - N24
+     - checks/current_density.py: the limits line not printed.
+     - low
+     - A test.
+     - tests/checks/test_current_density.py test_limits_line_names_the_fraction
+     - done
+   * - N25
+     - benches/post/tones.py: the wrong message for a zero coupling. A zero coupling now marks DC-coupled ports (E4), so the message is that of a negative or garbled one.
+     - low
+     - A test.
+     - tests/post/test_tones.py test_the_refused_corner_network_names_key_corner_and_range, eight refused couplings and loads with their whole messages
+     - done
+   * - N27
+     - benches/post/records.py: the wrong data row named in the error.
+     - low
+     - A test.
+     - tests/post/test_quiescent.py test_first_non_finite_data_row_is_named
+     - done
+
+Each of the eleven tests was run on a copy of the tree with its mutation applied and failed there, and passes on the tree.

@@ -209,6 +209,15 @@ def merge(text, path):
 
 
 # COMMAND
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not text") from None
+
+
 def command(argv, prog, description, transform, header, summary):
     """Reads one netlist, writes what transform makes of it, and prints summary's line or one error."""
     parser = Parser(prog=prog, description=description)
@@ -217,13 +226,7 @@ def command(argv, prog, description, transform, header, summary):
     try:
         args = parser.parse_args(argv)
         source = Path(args.netlist)
-        try:
-            text = source.read_text()
-        except OSError as error:
-            raise NetlistError(f"cannot read {source}: {error.strerror}") from None
-        except UnicodeDecodeError:
-            raise NetlistError(f"{source} is not text") from None
-        lines, counts, farads = transform(text, source)
+        lines, counts, farads = transform(read_text(source), source)
         try:
             Path(args.output).write_text(f"* {source.name} {header}\n" + "\n".join(lines) + "\n")
         except OSError as error:

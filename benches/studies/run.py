@@ -131,15 +131,33 @@ def gm_study(scratch, pool, reference):
                   f"{figures[f'gmid_silicon_{unit}']:8.3f} {change:8.3f} {drop:8.3f} {change + drop:8.3f}")
 
 
+def threshold_study(scratch, pool):
+    """The kit's corner shift of the threshold follows the instance's width, not its finger's."""
+    deck = HERE / "merged_threshold.sp"
+    jobs = {corner: pool.submit(run, scratch, deck, corner, corner, {}) for corner in CORNERS}
+    print("THRESHOLD OF THE MERGED M1 AGAINST ONE FINGER")
+    print(f"{'corner':<13} {'merged_mv':>9} {'finger_mv':>9} {'merged-finger':>13}")
+    for corner, job in jobs.items():
+        figures = job.result()
+        print(f"{corner:<13} {figures['merged_mv']:9.3f} {figures['finger_mv']:9.3f} "
+              f"{figures['merged_mv'] - figures['finger_mv']:+13.3f}")
+    print()
+
+
 def main():
     parser = argparse.ArgumentParser(description="bare-branch studies of the resistor temperature coefficient")
     parser.add_argument("--scratch", type=Path, help="run folder, outside the repository (default: a new temporary folder)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--study", choices=("branches", "threshold"), default="branches",
+                        help="the reference and gm/Id studies, or the merged device's threshold")
     arguments = parser.parse_args()
 
     scratch = (arguments.scratch or Path(tempfile.mkdtemp(prefix="studies_"))).resolve()
     print(f"runs in {scratch}\n")
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        if arguments.study == "threshold":
+            threshold_study(scratch, pool)
+            return
         reference = reference_study(scratch, pool)
         gm_study(scratch, pool, reference)
 

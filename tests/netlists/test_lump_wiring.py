@@ -106,7 +106,7 @@ def test_shorted_dummies_are_dropped(lump):
 @pytest.mark.parametrize("lines, words", [
     ([finger("X0", "D", "G", "S__1"), "Rw0 S__1 D 2"], "joins"),
     ([finger("X0", "D", "G", "S__1"), "Rw0 S__2 S 2"], "no resistive path"),
-    ([finger("X0", "D", "G", "N__1")], "belongs to no port"),
+    ([finger("X0", "D", "G", "N__1")], "no node of its own name"),
     ([finger("X0", "D", "G", "S"), "Rw0 S 0 50"], "to ground"),
     ([finger("X0", "D", "G", "S"), "Rw0 S S__1 ohms"], "cannot read"),
     ([finger("X0", "D", "G", "S"), "Q1 D G S npn"], "cannot read"),
@@ -133,3 +133,144 @@ def test_a_netlist_without_a_subcircuit_fails(lump):
     assert result.returncode != 0
     [message] = error_lines(result)
     assert "holds no subcircuit" in message
+
+
+# WHOLE BLOCKS
+def test_an_inner_net_is_lumped_to_its_own_node(lump):
+    result, lumped = lump(finger("X0", "D", "G", "N__1"), finger("X1", "N__2", "G2", "S"),
+                          "Rw0 N__1 N 2", "Rw1 N__2 N 3", ports="D G G2 S B")
+    assert result.returncode == 0, result.stderr
+    assert lumped[1] == ".subckt cell D G G2 S B"
+    assert [line.split()[1:5] for line in devices(lumped)] == [["D", "G", "N__X0_ds", "B"],
+                                                               ["N__X1_ds", "G2", "S", "B"]]
+    assert resistors(lumped) == pytest.approx({("N__X0_ds", "N"): 2, ("N__X1_ds", "N"): 3})
+
+
+def test_an_inner_net_without_a_node_of_its_own_name_fails(lump):
+    result, lumped = lump(finger("X0", "D", "G", "N__1"), finger("X1", "N__2", "G2", "S"), "Rw0 N__1 N__2 2")
+    assert result.returncode != 0
+    [message] = error_lines(result)
+    assert "the net of N__1 has no node of its own name" in message
+
+
+def test_kit_passives_pass_through_on_lumped_nets(lump):
+    # the resistor's body stays on VSS, which has no wiring; each end gets the drop of its own pieces
+    result, lumped = lump(finger("X0", "SA__2", "G", "S", body="VSS"),
+                          "X999 SA__1 SB__1 VSS sky130_fd_pr__res_xhigh_po w=200 l=0.36",
+                          "XC1 SB__2 G sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                          "Rw0 SA__1 SA 1.5", "Rw1 SA__2 SA 0.5", "Rw2 SB__1 SB 2.5", "Rw3 SB__2 SB 4",
+                          ports="G S VSS")
+    assert result.returncode == 0, result.stderr
+    assert "X999 SA__X999_1 SB__X999_2 VSS sky130_fd_pr__res_xhigh_po w=200 l=0.36" in lumped
+    assert "XC1 SB__XC1_1 G sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in lumped
+    assert resistors(lumped) == pytest.approx({("SA__X999_1", "SA"): 1.5, ("SA__X0_ds", "SA"): 0.5,
+                                               ("SB__X999_2", "SB"): 2.5, ("SB__XC1_1", "SB"): 4})
+    assert ", 2 kit passives," in result.stdout
+
+
+def test_terminals_on_a_nets_own_node_share_it(lump):
+    # six stripes that all land on the port node add no resistor, and one on a piece gets its own
+    stripes = [f"XR{n} VDD OUT VSS sky130_fd_pr__res_xhigh_po_5p73 l=19.88" for n in range(6)]
+    result, lumped = lump(*stripes, "XR6 VDD OUT__1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=19.88",
+                          "Rw0 OUT__1 OUT 3", ports="VDD OUT VSS")
+    assert result.returncode == 0, result.stderr
+    assert [line for line in lumped if line.startswith("XR")][:6] == stripes
+    assert resistors(lumped) == pytest.approx({("OUT__XR6_2", "OUT"): 3})
+
+
+@pytest.mark.parametrize("line, words", [
+    ("X9 A B C D sky130_fd_pr__res_xhigh_po w=1 l=1", "a kit resistor needs 2 or 3 nets"),
+    ("X9 A B C sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "a kit capacitor needs 2 nets"),
+    ("X9 A w=1 B sky130_fd_pr__cap_mim_m3_1 l=1", "a parameter stands before the model"),
+    ("Cw9 D S -1e-15", "cannot read the value"),
+])
+def test_a_broken_kit_passive_or_capacitor_fails(lump, line, words):
+    result, lumped = lump(finger("X0", "D", "G", "S"), line)
+    assert result.returncode != 0
+    [message] = error_lines(result)
+    assert words in message
+
+
+def test_an_element_outside_the_subcircuit_fails(lump):
+    result, lumped = lump(text="\n".join([finger("X0", "D", "G", "S"), ".subckt cell D G S B", ".ends cell"]) + "\n")
+    assert result.returncode != 0
+    [message] = error_lines(result)
+    assert "line 1: the element X0 stands outside a subcircuit" in message
+
+
+@pytest.mark.parametrize("position", [1, 2, 3, 4])
+def test_parallel_devices_that_differ_in_one_terminal_stay_apart(lump, position):
+    words = finger("X1", "D", "G", "S").split()
+    words[position] = {1: "D2", 2: "G2", 3: "S2", 4: "B2"}[position]
+    result, lumped = lump(finger("X0", "D", "G", "S"), " ".join(words), ports="D D2 G G2 S S2 B B2")
+    assert result.returncode == 0, result.stderr
+    assert [line.split()[0] for line in devices(lumped)] == ["X0", "X1"]
+
+
+# THRESHOLDS AND LIMITS
+@pytest.mark.parametrize("ohms, passes", [(0.99e12, False), (1.01e12, True)])
+def test_a_tie_to_ground_is_dropped_only_from_the_floating_threshold(lump, ohms, passes):
+    result, lumped = lump(finger("X0", "D", "G", "S"), f"Rw0 S 0 {ohms:g}")
+    assert (result.returncode == 0) == passes
+    if passes:
+        assert resistors(lumped) == {}
+    else:
+        assert "ohm to ground is no wiring" in error_lines(result)[0]
+
+
+@pytest.mark.parametrize("ohms, wired", [(0.9e-9, False), (1.1e-9, True)])
+def test_a_path_under_the_zero_threshold_stays_on_the_net_node(lump, ohms, wired):
+    result, lumped = lump(finger("X0", "D", "G", "S__1"), f"Rw0 S__1 S {ohms:g}")
+    assert result.returncode == 0, result.stderr
+    [device] = devices(lumped)
+    assert device.split()[3] == ("S__X0_ds" if wired else "S")
+    assert resistors(lumped) == (pytest.approx({("S__X0_ds", "S"): ohms}) if wired else {})
+
+
+@pytest.mark.parametrize("ohms, kept", [(0.9e12, True), (1.1e12, False)])
+def test_a_coupling_under_the_share_threshold_is_left_out(lump, ohms, kept):
+    result, lumped = lump(finger("X0", "D", "G", "S__1"), finger("X1", "D", "G2", "S__2"),
+                          "Rw0 S__1 S 1", "Rw1 S__2 S 1", f"Rw2 S__1 S__2 {ohms:g}")
+    assert result.returncode == 0, result.stderr
+    found = resistors(lumped)
+    assert found[("S__X0_ds", "S")] == pytest.approx(1) and found[("S__X1_ds", "S")] == pytest.approx(1)
+    if kept:
+        assert found[("S__X0_ds", "S__X1_ds")] == pytest.approx(ohms, rel=1e-3)
+    else:
+        assert ("S__X0_ds", "S__X1_ds") not in found
+
+
+def test_a_reduction_that_opens_a_path_fails(lump):
+    # 10 Tohm lies under the coupling share of the 1 ohm path beside it, so its terminal would float
+    result, lumped = lump(finger("X0", "D", "G", "S__1"), finger("X1", "D", "G2", "S__2"),
+                          "Rw0 S__1 S 1", "Rw1 S__2 S 1e13")
+    assert result.returncode != 0
+    [message] = error_lines(result)
+    assert "lumping S moves the path of X1_ds from 1e+13 ohm to open" in message
+
+
+@pytest.mark.parametrize("farads, passes", [(19.9e-15, True), (20.1e-15, False)])
+def test_capacitance_moved_across_wiring_is_held_to_its_limit(lump, farads, passes):
+    # 1 kohm to a piece that carries the capacitance: 19.9 and 20.1 ps
+    result, lumped = lump(finger("X0", "D", "G", "S"), "Rw0 S__far S 1000", f"Cw0 S__far B {farads:g}")
+    assert (result.returncode == 0) == passes
+    if passes:
+        assert "most capacitance moved on S (19.9 ps)" in result.stdout
+    else:
+        assert "lumping S moves its capacitance across 20.1 ps of wiring, past the limit of 20 ps" in \
+            error_lines(result)[0]
+
+
+def test_capacitance_on_an_unwired_piece_fails(lump):
+    result, lumped = lump(finger("X0", "D", "G", "S"), "Cw0 S__stray B 1e-15")
+    assert result.returncode != 0
+    assert "the capacitor node S__stray has no resistive path to S" in error_lines(result)[0]
+
+
+def test_the_most_moved_net_is_named_in_both_orders(lump):
+    wiring = ["Rw0 S__far S 100", "Cw0 S__far B 50f", "Rw1 D__far D 100", "Cw1 D__far B 80f"]
+    first, _ = lump(finger("X0", "D", "G", "S"), *wiring)
+    second, _ = lump(finger("X0", "D", "G", "S"), *wiring[2:], *wiring[:2])
+    assert first.returncode == second.returncode == 0
+    assert "most capacitance moved on D (8 ps)" in first.stdout
+    assert "most capacitance moved on D (8 ps)" in second.stdout

@@ -103,32 +103,52 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on 
 
 ## Netlist of the block's benches
 
-The whole block's benches simulate each array as a lumped netlist, written by benches/netlists/lump_wiring.py from Magic's full rc extraction. The parallel fingers of each device become one instance with W, nf, ad, as, pd and ps summed, as LVS merges them, and each finger's diffusion area and perimeter are counted on the net that they sit on. Transistors with all four terminals on one net (the dummies) are dropped, as LVS drops them. The wiring resistance of each net is reduced to a few resistors between the port and one node for each device terminal (one body node for each net). They hold the resistance matrix that these terminals see when each finger of a terminal draws an equal share of its current, so the mean drop over a device's fingers and the drop that one device causes on another through a shared path are those of Magic's network. The wiring capacitance of each pair of nets is placed at the ports. benches/netlists/merge_fingers.py does the merge alone and leaves every other line as it is.
+The block's benches simulate each array as a lumped netlist, written by benches/netlists/lump_wiring.py from Magic's full rc extraction. The parallel fingers of each device become one instance with W, nf, ad, as, pd and ps summed, as LVS merges them, and each finger's diffusion area and perimeter are counted on the net that they sit on. Transistors with all four terminals on one net (the dummies) are dropped, as LVS drops them. The wiring resistance of each net is reduced to a few resistors between the node that bears the net's name and one node for each device terminal. They hold the resistance matrix that these terminals see when each finger of a terminal draws an equal share of its current, so the mean drop over a device's fingers and the drop that one device causes on another through a shared path are those of Magic's network. A device's body is lumped like its other terminals, and terminals fed through the same pieces in the same shares share one node. The wiring capacitance of each pair of nets is placed on the nets' own nodes. benches/netlists/merge_fingers.py does the merge alone and leaves every other line as it is.
 
-The figures were measured at tt on the block's schematic of commit 47cb3d8 (R_DEG in four stripes), with M1 to M4 replaced by `Xquad IFP_INT IFN_INT LO_GP LO_GN A B VSS quad_array` and M5 to M8 by `Xgm A B RF_GP RF_GN SA SB VTAIL VSS gm_array`. The conversion bench ran as `tran 50p 1.65u 0 50p` with `.options trtol=100 klu`, and the quiescent bench for 0.15 us with `.options klu`, each as one ngspice thread with signoff's .spiceinit. Gain and IIP3 come from benches/post/tones.py (the fit of the window from 0.65 us), and supply current and LO-to-IF isolation from benches/post/quiescent.py. The CPU seconds are user and system time from /usr/bin/time on a shared machine with 8 cores at a load of 2 to 4. The deltas are taken against Magic's rc netlists, and the bounds are 0.1 dB of gain, 0.3 dB of IIP3, 1 % of supply current and 1 dB of isolation.
+The reducer reads a whole block's flat extraction as well. Every net is lumped to the node of its own name, which signoff gives to every net that it extracts, whether the net is a port or an inner net such as SA. The kit's resistors and MIM capacitors pass through as written, with each terminal lumped as a transistor's is and a resistor's third terminal taken as its body. A terminal that sits on the net's own node stays there. The reduction refuses a netlist that it cannot represent:
 
-| Netlist of the arrays | Devices | Wiring resistors | Wiring capacitance (fF) | CPU s, conversion | CPU s, quiescent | Gain (dB) | IIP3 (dBm) | Supply (mA) | Isolation (dB) | Gain, IIP3, supply and isolation against rc |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Schematic (M1 to M8) | 8 | 0 | 0 | 34.5 | 13.0 | 14.845 | 0.28 | 1.6374 | 264.5 | +1.757 dB, -0.31 dB, +2.19 %, balanced |
-| Magic rc, per finger (reference) | 256 | 10850 | 890.51 | 481.3 | 215.8 | 13.088 | 0.60 | 1.6023 | 73.11 | |
-| Magic c, per finger | 256 | 0 | 890.51 | 108.0 | 42.3 | 13.742 | -0.14 | 1.6371 | 125.91 | +0.654 dB, -0.74 dB, +2.17 %, +52.8 dB |
-| Magic c, fingers merged | 8 | 0 | 890.51 | 30.3 | 11.6 | 13.736 | -0.12 | 1.6371 | 125.95 | +0.648 dB, -0.72 dB, +2.17 %, +52.8 dB |
-| Magic rc, lumped (chosen) | 8 | 38 | 890.51 | 35.0 | 13.6 | 13.076 | 0.62 | 1.6024 | 73.29 | -0.012 dB, +0.025 dB, +0.001 %, +0.17 dB |
+| Rule | Value | Beyond it |
+|---|---|---|
+| A resistor to ground | at least 1e12 ohm | dropped as signoff's tie of floating metal; a lower one fails |
+| A net whose every terminal lies within | 1e-9 ohm of its own node | keeps its terminals on that node |
+| A coupling between terminals | at least 1e-12 of the net's largest conductance | realised; a weaker one is left out |
+| Path resistance of the realised network | within 0.1 % of the extraction's, for every terminal pair | fails |
+| Capacitance moved onto a net's own node, times the resistance it crosses, summed over the net | at most 20 ps (0.11 rad at 915 MHz) | fails |
 
-The 256 devices of Magic's netlists include 24 dummies, and 302.11 fF of the capacitance lies in quad_array and 588.40 fF in gm_array. The capacitance-only netlist fails all four bounds, with or without its fingers merged (the merge moves the gain by 0.006 dB), because it leaves out the resistance in series with the degeneration and under the tails. The mean drop over the fingers of M5 and M6 is 4.22 and 4.61 ohm on SA and SB, against 2.42 ohm for each half of R_DEG, and each tail's sources sit 1.10 ohm above the VSS port for their own current and 0.70 ohm for the other tail's. The sources of M3, M4 and M6 on B and SB see 0.39 ohm more mean drop than those of their partners on A and SA, and the drains of the tail on SB 0.18 ohm more than those on SA. The rc and lumped netlists both show about 0.54 mV of offset between IFP_INT and IFN_INT and the capacitance-only ones none, so the isolation of 73 dB follows this resistive imbalance of the two sides. The plain transform of the same window (the amplitude function of benches/post/records.py, with the decay of the IF port network still in the bins) gives the same verdicts, with the lumped netlist 0.012 dB of gain and 0.04 dB of IIP3 from the rc one. The lumped netlist meets every bound, runs in the schematic's time, and holds all of Magic's capacitance. signoff accepts it as the project's own extraction of both arrays (`extracted =` the lumped files and `signoff run signoff/gilbert_mixer.toml --only pex`), which matches it to the schematic. As a hand check, the merged M1 of quad_array (A LOP IFP_INT) has W = 120 um and nf = 24, the 24 fingers of 5 um of M1 in build/spice/quad_array.spice, and the other seven devices agree in the same way.
+The arrays' nets move their capacitance across at most 9.8 ps, on VTAIL, whose gate poly lies behind it, and 2.1 ps on LOP and LON. signoff's pex accepts the lumped arrays as their own extraction (`extracted =` in a copy of the configuration, `signoff run --only pex`), which matches them to the schematic, with 21 resistors in quad_array and 23 in gm_array.
 
-The sign-off's 46 conversion and 46 quiescent runs, each at the tt cost above, take 32,070 CPU s (534 CPU minutes) on Magic's rc netlists and 2,240 CPU s (37 CPU minutes) on the lumped netlists, against 2,190 CPU s on the schematic. Repeated runs gave 34.2 and 36.1 s of conversion and 15.0 s of quiescent for the lumped netlist, 36.5 and 14.6 s for the merged capacitance-only one, 37.5 s of conversion for the schematic, and 470 and 632 s of conversion and 255 s of quiescent for the rc netlist, the 632 and 255 s at a load of 10 on the 8 cores. A single figure thus carries up to 30 % of spread under load. The rc and lumped conversion runs made side by side took 470 and 36.1 s. The lumping is linear and was measured at tt only, so the hot corner, with 1.6 times the current, is the first case to repeat against the rc netlist.
+`signoff sim` simulates a block without a layout on its cells' schematics, even where a cell has `extracted =`, so the block's schematic carries the arrays only through benches/netlists/substitute_arrays.py. It finds the block's transistors that each array's per-finger schematic adds up to (M1 to M4 for quad_array, M5 to M8 for gm_array), refuses fingers whose width, count, length or model differ from them, maps each array port to the block net that those transistors reach, and writes the block flat with the extracted array in their place, each piece renamed into the block's nets. lump_wiring.py then reduces that flat block like any whole-block extraction. Once the block is laid out, its own flat extraction takes the same path.
 
-The netlists and runs were made with these commands, from a copy of the tree with `parasitics = "rc"` on both arrays and then with `"c"`:
+### Bounds
 
-```
-signoff run signoff/gilbert_mixer.toml --only pex
-python3 benches/netlists/lump_wiring.py build/signoff/gilbert_mixer/netlists/quad_array.spice lumped/quad_array.spice
-python3 benches/netlists/merge_fingers.py build/signoff/gilbert_mixer/netlists/quad_array.spice merged/quad_array.spice
-SPICE_USERINIT_DIR=SPICEINIT /usr/bin/time -v ngspice -b run.sp
-SIGNOFF_DIR=RUN SIGNOFF_CORNER=tt SIGNOFF_F_LO=910e6 SIGNOFF_F_RF1=914e6 SIGNOFF_F_RF2=915e6 SIGNOFF_R_IF_LOAD=50e3 \
-  SIGNOFF_C_IF_LOAD=0.5e-12 python3 benches/post/tones.py --sizing build/sizing/gilbert_mixer.json
-SIGNOFF_DIR=RUN SIGNOFF_F_LO=910e6 python3 benches/post/quiescent.py
-```
+`python3 benches/studies/lumped_bounds.py --jobs 4 --corners tt,ff_hot,ff_hot_1v89` runs both benches on the block's schematic, on the flat block with Magic's rc arrays and on the same reduced by lump_wiring.py, at each corner, and prints the lumped netlist's differences from the rc netlist against the bounds of 0.1 dB of gain, 0.3 dB of IIP3, 1 % of supply current and 1 dB of isolation. It takes the arrays from the last `signoff run signoff/gilbert_mixer.toml --only pex` (parasitics "rc"), writes the run folders with `signoff sim ... --schematic --samples 0`, runs ngspice in copies of them with the block replaced, as one thread with signoff's .spiceinit, and post-processes each record with the bench's own script. The CPU seconds are user and system time from wait4 of each ngspice process, with four runs at once on the machine's 8 cores beside other work at a load of up to 10. The figures below are from that command on the present sizing. The rc runs are those of its first passes, and a last pass with `--reuse`, which simulates again only the runs whose netlist has changed, made the lumped runs with the reducer as committed.
 
-The same for gm_array. RUN is a tt run folder of the bench as signoff writes it (run.sp with the kit's tt header, cells.spice with the substituted schematic and the two array netlists), and SPICEINIT the folder of signoff's .spiceinit.
+| Corner | Netlist | Gain (dB) | IIP3 (dBm) | IIP2 (dBm) | Supply (mA) | Isolation (dB) | CPU s, conversion | CPU s, quiescent |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 14.843 | 0.287 | | 1.6374 | 274.7 | 32.3 | 13.5 |
+| tt | Magic rc (reference) | 13.086 | 0.599 | 70.76 | 1.6023 | 73.12 | 710.7 | 284.2 |
+| tt | lumped | 13.074 | 0.628 | 67.85 | 1.6023 | 73.29 | 32.1 | 12.6 |
+| ff_hot | schematic | 10.495 | 3.705 | | 1.9826 | 282.1 | 32.1 | 15.9 |
+| ff_hot | Magic rc (reference) | 8.850 | 4.350 | 69.15 | 1.9519 | 70.96 | 627.5 | 296.2 |
+| ff_hot | lumped | 8.841 | 4.362 | 67.73 | 1.9394 | 71.19 | 30.0 | 15.3 |
+| ff_hot_1v89 | schematic | 10.789 | 3.551 | | 2.1391 | 265.5 | 31.9 | 13.7 |
+| ff_hot_1v89 | Magic rc (reference) | 9.170 | 4.393 | 68.52 | 2.1041 | 69.85 | 692.3 | 309.7 |
+| ff_hot_1v89 | lumped | 9.168 | 4.424 | 67.05 | 2.0913 | 70.08 | 30.4 | 12.9 |
+
+| Corner | Gain | IIP3 | Supply | Isolation | IIP2 (no bound) |
+|---|---|---|---|---|---|
+| tt | -0.012 dB | +0.028 dB | -0.001 % | +0.18 dB | -2.90 dB |
+| ff_hot | -0.009 dB | +0.012 dB | -0.64 % | +0.24 dB | -1.43 dB |
+| ff_hot_1v89 | -0.002 dB | +0.031 dB | -0.61 % | +0.23 dB | -1.46 dB |
+| Bound | 0.1 dB | 0.3 dB | 1 % | 1 dB | |
+
+When this netlist was chosen, at tt on the schematic of commit 47cb3d8, Magic's capacitance-only netlists of the arrays failed all four bounds, with or without their fingers merged (gain 0.65 dB high, IIP3 0.72 dB low, supply 2.2 % high and isolation 52.8 dB high), because they leave out the resistance in series with the degeneration and under the tails.
+
+The lumped netlist meets every bound at the three corners and runs in the schematic's time, 19 to 24 times faster than Magic's rc netlist. Two of its differences have known causes and no bound covers them:
+
+- IIP2 reads 1.4 to 2.9 dB below the rc netlist. IIP2 follows the imbalance of the two sides, which lies in the wiring, and the lumped netlist keeps only each terminal's mean drop. The stretch row is judged on the Monte Carlo median, so its bound waits for IIP2 from extracted runs.
+- The supply current reads 0.6 % low at the hot corners and agrees at tt. The kit applies its corner shift of the threshold by the instance's width, so a merged device of W = 120 um and nf = 24 sits 2.545 mV above one of its 5 um fingers at ff and 2.545 mV below it at ss, and the two agree at tt (`python3 benches/studies/run.py --study threshold`, note "Studies on bare branches"). The schematic's merged devices carry the same shift.
+
+The rc and lumped netlists both show about 0.55 mV of offset between IFP_INT and IFN_INT at tt and 0.7 mV at the hot corners, and the schematic none, so the isolation of 70 to 73 dB follows the resistive imbalance of the two sides (finding X1 of the review table). Against the schematic, the drawn arrays take 1.76 dB of gain at tt, 1.64 dB at ff_hot and 1.62 dB at ff_hot_1v89, and leave the gain at ff_hot and at ff_hot_1v89 under the row's 10 dB. The sizer does not count them yet.
+
+An earlier lumping pooled every body of a net into one node. On the flat block that joins the bodies of both arrays, and it read the gain 0.017 dB and the supply current 0.029 % low at tt, so each device's body now has a node of its own.

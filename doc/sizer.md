@@ -76,7 +76,7 @@ gm, Cgs, the node voltages and the branch currents agree within a few percent. T
 | Limit | at least 10 | at least -5 | at most 3 | at least 35 |
 | Least margin | 0.49 at ff_hot | 3.13 at ss_cold | 0.86 at ff_hot_1v89 | 225 at ss_hot |
 
-The gain falls by 4.3 dB from tt to ff and 125 C, where the sizer predicts 2.7 dB. gm/Id of the pair falls from 16.8 to 13.6 there, which is 1.9 dB with the slightly larger load drop, and the rest is lost in the quad. The design raised the load drop to 0.88 V and lowered A and B to 0.45 V and the tails' drains to 0.22 V, with 200 um tails, after the first sizing (0.80 V, 0.55 V, 0.28 V, 120 um tails) gave 9.49 dB at ff_hot. The gain there is held with 0.49 dB to spare, about the design's margin of 0.5 dB and no more. The resistor coefficient that ngspice leaves out and the supply of 1.71 V take about 0.6 to 0.9 dB more at that corner (note "Studies on bare branches"), so the crossing study of step 4 is expected to miss 10 dB there with this design.
+The gain falls by 4.3 dB from tt to ff and 125 C, where the sizer predicts 2.7 dB. gm/Id of the pair falls from 16.8 to 13.6 there, which is 1.9 dB with the slightly larger load drop, and the rest is lost in the quad. The design raised the load drop to 0.88 V and lowered A and B to 0.45 V and the tails' drains to 0.22 V, with 200 um tails, after the first sizing (0.80 V, 0.55 V, 0.28 V, 120 um tails) gave 9.49 dB at ff_hot. On the schematic the gain there is held with 0.49 dB to spare, about the design's margin of 0.5 dB and no more. The drawn arrays take more than that: with Magic's rc netlists of both arrays in the block, the gain is 8.85 dB at ff_hot and 9.17 dB at ff_hot_1v89, 1.15 and 0.83 dB under the row (note "Matched arrays", section "Netlist of the block's benches"). The sizer does not count the arrays' parasitics yet, so the design meets the gain row on the schematic only. The resistor coefficient that ngspice leaves out and the supply of 1.71 V take about 0.6 to 0.9 dB more at that corner (note "Studies on bare branches"), so the crossing study of step 4 is expected to miss 10 dB there with this design.
 
 The isolation at the corners is the numerical floor of a perfectly matched schematic. At the corners, IM2 is unresolved, as a balanced schematic gives none.
 
@@ -109,4 +109,4 @@ The two-core run fetched and built the tool's crates from an empty HOME and ende
 
 ## Area
 
-The sizer's estimate is 22130 um2: 17710 um2 of device footprints and 25 % for routing, shields and rings. This is over the 20000 um2 row and over the plan's 17000 um2 target, mostly because the RF and LO coupling capacitors are 2 pF each, not the plan's 1 pF. The 1 pF capacitors cost about 0.6 dB of gain at ff and 125 C, where the gain has 0.5 dB of margin. The layout of the whole block decides, and MIM capacitors can be placed over the resistors and the bias generator.
+The sizer's estimate is 22130 um2: 17710 um2 of device footprints and 25 % for routing, shields and rings. This is over the 20000 um2 row and over the plan's 17000 um2 target, mostly because the RF and LO coupling capacitors are 2 pF each, not the plan's 1 pF. The 1 pF capacitors cost about 0.6 dB of gain at ff and 125 C, where the gain has 0.5 dB of margin on the schematic and none with the drawn arrays. The layout of the whole block decides, and MIM capacitors can be placed over the resistors and the bias generator.

@@ -108,3 +108,17 @@ The quad's IF conductance thus accounts for the loss to within 1 %. Both devices
 The run folders are `quad_alone/nominal`, `lo_1v2`, `held_50mhz`, `held_4mhz`, `held_1v2`, `driven_if` and `driven_if_1v2`. The seven runs took 313 CPU s, 3 min on two cores with other work on the machine. The same command with `--max-step 10e-12` gave every efficiency within 5e-5 and Y within 0.1 % of these figures, at 75 to 83 CPU s a run.
 
 The figures quoted in the review were 0.866 with the load network, 0.982 for the share with the drains held and 0.931 at a 1.2 V LO, 0.2 to 0.4 % above these. The definitions above follow the review's wording. Sampled on a grid that starts at the window's start, 5.6 ps off the simulator's steps, linear interpolation reads the 914 MHz current 0.13 % low and raises each efficiency by the same 0.13 %. The rest of the difference is not traced, because the review's decks are not in the repository.
+
+## Threshold of a merged device
+
+The schematic and the lumped netlist of the block's benches write each matched device as one instance of its whole width (W 120 um and nf 24 for a quad device), where the extraction holds its fingers one by one. The kit applies its corner shift of the threshold by the instance's width, so the two do not see the same threshold at the extreme corners. The deck `benches/studies/merged_threshold.sp` holds the merged M1 and one 5 um finger of it side by side at a gate of 0.6 V and a drain of 0.1 V, and reads the threshold of each from the operating point. Every figure below comes from
+
+    python3 benches/studies/run.py --study threshold --scratch FOLDER
+
+| Corner | Merged (mV) | Finger (mV) | Merged less finger (mV) |
+|---|---|---|---|
+| tt | 707.843 | 707.843 | 0.000 |
+| ff_hot, ff_hot_1v71, ff_hot_1v89 | 621.049 | 618.504 | +2.545 |
+| ss_cold | 779.388 | 781.933 | -2.545 |
+
+The merged device thus conducts a little less than its fingers at ff and a little more at ss. On the block it reads the supply current 0.6 % under the per-finger extraction at the hot corners and leaves tt alone (note "Matched arrays", section "Netlist of the block's benches"). tests/studies/test_merged_threshold.py holds the agreement at tt and the equal and opposite shifts at ff and ss.
