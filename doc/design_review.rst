@@ -561,8 +561,8 @@ After the short conversion form, the held step, KLU and the lumped netlist of th
    * - E2
      - The block's schematic is flat, so ``extracted =`` on the arrays never reaches its benches, and lump_wiring.py stopped on a whole block's extraction: an inner net such as SA was "no port of the cell", and a kit resistor line could not be read.
      - high
-     - lump_wiring.py lumps every net to the node of its own name, port or inner, passes the kit's resistors and MIM capacitors through with their terminals lumped as a transistor's are, and gives each device's body a node of its own. It refuses a ground tie under 1e12 ohm, a realised network that moves any path resistance by more than 0.1 %, and capacitance moved across more than 20 ps of wiring. benches/netlists/substitute_arrays.py writes the block flat with the extracted arrays in place of the transistors that their fingers add up to, and benches/studies/lumped_bounds.py runs the bounds from it.
-     - tests/netlists/test_lump_wiring.py: an inner net, a net without a node of its own name, a kit resistor and a MIM capacitor on lumped nets, terminals on the net's own node, an element outside the subcircuit, parallel devices that differ in one terminal, each threshold just under and just over (ground tie, zero path, coupling share), a reduction that opens a path, moved capacitance 0.5 % either side of its limit, the most moved net named in both orders, broken passives. tests/netlists/test_substitute_arrays.py: a flat block with an inner net reduced to its hand values, and seven broken inputs. The bounds at tt, ff_hot and ff_hot_1v89 (gain within 0.012 dB, IIP3 0.031 dB, supply 0.64 %, isolation 0.24 dB of the rc netlist). signoff's pex accepts the lumped arrays as their own extraction.
+     - lump_wiring.py lumps every net to the node of its own name, port or inner, passes the kit's resistors and MIM capacitors through with their terminals lumped as a transistor's are, and gives each device's body a node of its own. It refuses a ground tie under 1e12 ohm, a realised network that moves any path resistance by more than 0.1 %, and capacitance moved across more than 20 ps of wiring. A net with many terminals behind one path is realised with a resistor for every pair, which the lumping does not limit yet. benches/netlists/substitute_arrays.py writes the block flat with the extracted arrays in place of the transistors that their fingers add up to, and benches/studies/lumped_bounds.py runs the bounds from it.
+     - tests/netlists/test_lump_wiring.py: an inner net, a net without a node of its own name, a kit resistor and a MIM capacitor on lumped nets, terminals on the net's own node, an element outside the subcircuit, parallel devices that differ in one terminal, each threshold just under and just over (ground tie, zero path, coupling share), a reduction that opens a path, moved capacitance 0.5 % either side of its limit, the most moved net named in both orders, broken passives, and the cases that a probe of the reducer found (a resistor from a piece to itself, pieces that differ only in case, a floating net's tie, fingers weighted by nf against a hand value of 2.375 ohm, wiring on the ground node). tests/netlists/test_substitute_arrays.py: a flat block with an inner net reduced to its hand values, seven broken inputs, a stale extraction, ground in an extraction and a stray node, and a multiplier. The bounds at tt, ff_hot and ff_hot_1v89 (gain within 0.012 dB, IIP3 0.031 dB, supply 0.64 %, isolation 0.24 dB of the rc netlist). signoff's pex accepts the lumped arrays as their own extraction.
      - done; the block's own extraction takes the same path once it is laid out
    * - E3
      - The sizer note said that the gain at ff_hot is held with 0.49 dB to spare. On the drawn arrays it is 8.85 dB.

@@ -165,9 +165,13 @@ class Network:
         return found
 
 
-def share_of(nodes):
+def share_of(pieces):
     """The share of a terminal's current that enters each of its pieces, with every finger alike."""
-    return tuple(sorted((node, round(count / len(nodes), 12)) for node, count in Counter(nodes).items()))
+    weights = Counter()
+    for node, fingers in pieces:
+        weights[node] += fingers
+    total = sum(weights.values())
+    return tuple(sorted((node, round(weight / total, 12)) for node, weight in weights.items()))
 
 
 def realised(matrix):
@@ -222,22 +226,31 @@ def lump(text, path):
         if "__" not in node and node.lower() not in GROUNDS:
             spelling.setdefault(node.lower(), node)
 
+    # ngspice reads node names in any case, so a piece is written in lower case after its net's name
     def canonical(node):
         if node.lower() in GROUNDS:
             return "0"
+        if net_of(node) in GROUNDS:
+            raise NetlistError(f"{path}: the ground node {node} is a piece of wiring, which cannot be lumped")
         if net_of(node) not in spelling:
             raise NetlistError(f"{path}: the net of {node} has no node of its own name to lump to")
-        return spelling[net_of(node)] + node[len(net_of(node)):]
+        return spelling[net_of(node)] + node[len(net_of(node)):].lower()
 
     def name_of(node):
         return spelling[net_of(node)]
 
-    pieces = defaultdict(list)
+    # A tie of floating metal is kept at its net's own node, because a net of wiring alone
+    # has no other DC path and would leave the operating point singular.
+    pieces, ties = defaultdict(list), defaultdict(float)
     for where, a, b, ohms in resistors:
         a, b = canonical(a), canonical(b)
         if "0" in (a, b):
             if ohms < FLOATING_OHM:
                 raise NetlistError(f"{path} line {where}: {ohms:g} ohm to ground is no wiring")
+            if a != b:
+                ties[name_of(b if a == "0" else a)] += 1 / ohms
+            continue
+        if a == b:
             continue
         if name_of(a) != name_of(b):
             raise NetlistError(f"{path} line {where}: a resistor joins {a} and {b}, pieces of two nets")
@@ -260,7 +273,7 @@ def lump(text, path):
         body = body_key([device.pieces[3] for device in group], nets[3], name)
         for device in group:
             for key, position in (((name, "ds"), 0), ((name, "g"), 1), ((name, "ds"), 2), (body, 3)):
-                terminals[device.nets[position]][key].append(device.pieces[position])
+                terminals[device.nets[position]][key].append((device.pieces[position], device.values["nf"]))
         merged.append((name, nets, model, values, body))
     merged.sort(key=lambda device: natural(device[0]))
 
@@ -268,7 +281,7 @@ def lump(text, path):
         passive.pieces = [canonical(node) for node in passive.pieces]
         passive.nets = [name_of(node) for node in passive.pieces]
         for net, key, node in zip(passive.nets, passive.keys(), passive.pieces):
-            terminals[net][key].append(node)
+            terminals[net][key].append((node, 1.0))
 
     # CAPACITANCE BY NODE
     charge, held, shares = defaultdict(float), defaultdict(set), defaultdict(list)
@@ -319,17 +332,18 @@ def lump(text, path):
         placed = [node_of[net, key] for net, key in zip(passive.nets, passive.keys())]
         lines.append(" ".join([passive.name, *placed, passive.model, *passive.parameters]))
     lines += [f"Rl{n} {a} {b} {ohms:.6g}" for n, (a, b, ohms) in enumerate(resistor_lines)]
+    lines += [f"Rt{n} {net} 0 {1 / ties[net]:.6g}" for n, net in enumerate(sorted(ties, key=str.lower))]
 
     # WIRING CAPACITANCE BY NET
     total = math.fsum(math.fsum(values) for values in shares.values())
     lines += [f"Cl{n} {a} {b} {math.fsum(shares[a, b]):.6g}" for n, (a, b) in enumerate(sorted(shares))]
 
-    body = [f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}"]
+    netlist = [f".subckt {cell} {' '.join(ports)}", *lines, f".ends {cell}"]
     worst = max(sorted(moved), key=lambda net: moved[net], default=None)
     counts = {"fingers": len(devices), "devices": len(merged), "shorted": shorted, "passives": len(passives),
               "resistors_in": len(resistors), "resistors": len(resistor_lines), "capacitors": len(shares),
               "worst": worst, "moved": moved.get(worst, 0.0)}
-    return body, counts, total
+    return netlist, counts, total
 
 
 # COMMAND

@@ -3,6 +3,7 @@ import argparse
 import math
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,6 +11,7 @@ from merge_fingers import (Device, NetlistError, Parser, is_transistor, logical_
                            read_text)
 
 FINGER = re.compile(r"(.+)_\d+$")
+GROUNDS = ("0", "gnd")
 
 
 # READING
@@ -73,6 +75,8 @@ def placement(array, schematic, block, path):
         target = devices.get(name.lower())
         if target is None:
             raise NetlistError(f"the block has no transistor {name} for the fingers of {array}")
+        if any(target.values.get(key, 1) != 1 for key in ("m", "mult")):
+            raise NetlistError(f"the block's {target.name} has a multiplier, which this substitution does not read")
         width = math.fsum(device.values["w"] for device in group)
         count = math.fsum(device.values["nf"] for device in group)
         same = (all(device.model.lower() == target.model.lower() for device in group)
@@ -99,10 +103,38 @@ def placement(array, schematic, block, path):
 
 
 # RENAMING
-def renamed(node, instance, net_of):
+def renamed(node, instance, net_of, path):
     base, separator, piece = node.partition("__")
-    net = net_of.get(base, f"{instance}_{base}")
-    return f"{net}__{instance}_{piece}" if separator else net
+    if node.lower() in GROUNDS:
+        return node
+    if base not in net_of:
+        raise NetlistError(f"{path}: the node {node} is neither a port of {instance} nor a piece of one")
+    return f"{net_of[base]}__{instance}_{piece}" if separator else net_of[base]
+
+
+# DEVICES AS LVS SEES THEM
+def totals(devices, path):
+    """Width and finger count of each device, keyed by model, length and nets, without shorted dummies."""
+    found = defaultdict(lambda: [0.0, 0.0])
+    for device in devices:
+        if any(device.values.get(key, 1) != 1 for key in ("m", "mult")):
+            raise NetlistError(f"{path}: {device.name} has a multiplier, which this substitution does not read")
+        nets = [node.partition("__")[0].lower() for node in device.nets]
+        if len(set(nets)) == 1:
+            continue
+        key = (device.model.lower(), f"{device.values['l']:.6g}", tuple(sorted((nets[0], nets[2]))), nets[1], nets[3])
+        found[key][0] += device.values["w"]
+        found[key][1] += device.values["nf"]
+    return found
+
+
+def same_devices(array, schematic, extracted, path):
+    for key in sorted(set(schematic) | set(extracted)):
+        drawn, wanted = extracted.get(key, [0.0, 0.0]), schematic.get(key, [0.0, 0.0])
+        if not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(drawn, wanted)):
+            raise NetlistError(f"{path}: the extracted {array} holds W {drawn[0]:g} in {drawn[1]:g} fingers of "
+                               f"{key[0]} L {key[1]} on {' '.join(key[2])} gate {key[3]}, where its schematic "
+                               f"holds W {wanted[0]:g} in {wanted[1]:g}")
 
 
 def inlined(instance, extracted, net_of, path):
@@ -110,17 +142,20 @@ def inlined(instance, extracted, net_of, path):
     if set(ports) != set(net_of):
         raise NetlistError(f"{path}: the extracted ports {' '.join(ports)} are not the schematic's "
                            f"{' '.join(net_of)}")
-    out = []
+    out, devices = [], []
     for where, line in lines:
         words = line.split()
         nodes = positional(words[1:])
-        count = 2 if words[0][0].lower() in "rc" and len(nodes) >= 3 and "=" not in "".join(words[:4]) else \
-            len(nodes) - 1
-        if count < 2:
-            raise NetlistError(f"{path} line {where}: cannot read '{line.strip()}'")
-        named = [renamed(node, instance, net_of) for node in words[1:count + 1]]
+        wiring = words[0][0].lower() in "rc" and len(nodes) >= 3 and "=" not in "".join(words[:4])
+        if not wiring and not is_transistor(words):
+            raise NetlistError(f"{path} line {where}: the extracted {instance} holds '{words[0]}', which is neither "
+                               f"wiring nor a transistor")
+        if not wiring:
+            devices.append(Device(where, line, words, path))
+        count = 2 if wiring else len(nodes) - 1
+        named = [renamed(node, instance, net_of, path) for node in words[1:count + 1]]
         out.append(" ".join([f"{words[0]}_{instance}", *named, *words[count + 1:]]))
-    return out
+    return out, devices
 
 
 # COMMAND
@@ -140,7 +175,10 @@ def substitute(block_path, cell, arrays):
             raise NetlistError(f"{array} replaces a transistor that another array replaced already")
         removed |= set(replaced)
         extracted = only(subcircuits(read_text(extracted_path), extracted_path), array, extracted_path)
-        added += [f"* {array}, from {extracted_path}", *inlined(array, extracted, net_of, extracted_path)]
+        body, devices = inlined(array, extracted, net_of, extracted_path)
+        fingers = [Device(where, line, line.split(), schematic_path) for where, line in schematic[1]]
+        same_devices(array, totals(fingers, schematic_path), totals(devices, extracted_path), extracted_path)
+        added += [f"* {array}, from {extracted_path}", *body]
     lines += [line for _, line in block[1] if line.split()[0].lower() not in removed]
     return lines + added + [f".ends {cell}"], len(removed)
 

@@ -108,9 +108,9 @@ def run(template, folder, block, corner, spiceinit, reuse):
     # a kept run of the same netlist is post-processed again, so a change of the post-processing
     # needs no new simulation
     timed = folder / "cpu_s"
-    kept = reuse and timed.is_file() and (folder / "cells.spice").is_file() and \
-        (folder / "cells.spice").read_text() == cells
     run_sp = (template / "run.sp").read_text()
+    kept = reuse and timed.is_file() and all((folder / name).is_file() for name in ("cells.spice", "run.sp")) and \
+        (folder / "cells.spice").read_text() == cells and (folder / "run.sp").read_text() == run_sp
     environment = environment_of(run_sp, corner, folder) | {"SPICE_USERINIT_DIR": str(spiceinit)}
     if not kept:
         if folder.exists():
@@ -128,6 +128,8 @@ def run(template, folder, block, corner, spiceinit, reuse):
         raise StudyError(f"{template / 'post.log.cmd'} names no post-processing command")
     result = subprocess.run(shlex.split(command[1]), cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise StudyError(f"{folder / 'post.log'}: the post-processing exited with {result.returncode}")
     figures = figures_of(result.stdout, folder / "post.log")
     figures["cpu_s"] = cpu
     return figures
@@ -138,11 +140,13 @@ def deltas(figures, reference):
     """Each bounded figure's difference from the rc netlist, and whether it lies inside its bound."""
     found = {}
     for name, (bound, percent) in BOUNDS.items():
-        if name in reference:
-            if name not in figures:
-                raise StudyError(f"{name} is missing from a run whose rc reference has it")
+        if name in reference or name in figures:
+            if name not in figures or name not in reference:
+                raise StudyError(f"{name} is missing from one of two runs of the same bench")
             delta = figures[name] - reference[name]
             if percent:
+                if reference[name] == 0:
+                    raise StudyError(f"{name} of the rc netlist is 0, so no share can be taken of it")
                 delta *= 100 / reference[name]
             found[name] = (delta, abs(delta) <= bound)
     return found
@@ -180,7 +184,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=Path("build/studies/lumped_bounds"))
     parser.add_argument("--reuse", action="store_true",
-                        help="keep the runs whose netlist is unchanged, and post-process them again")
+                        help="keep the runs whose netlist and deck are unchanged, and post-process them again")
     args = parser.parse_args(argv)
 
     corners = args.corners.split(",")
@@ -191,14 +195,13 @@ def main(argv=None):
     blocks = netlists(args.extracted, out / "netlists")
 
     # TEMPLATE RUNS
-    # signoff writes each run folder with the corner's header and runs the schematic once
+    # signoff writes each run folder with the corner's header and runs the schematic once; this is
+    # repeated under --reuse as well, so that the schematic's row always follows the present sizing
     command = ["signoff", "sim", str(CONFIG), *BENCHES, "--schematic", "--samples", "0", "--corner", args.corners,
                "-j", str(args.jobs), "--out", str(args.out / "signoff")]
-    templates = [out / "signoff" / "spec" / bench / corner for bench in BENCHES for corner in corners]
-    if not (args.reuse and all((template / "run.sp").is_file() for template in templates)):
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode:
-            raise StudyError(f"{' '.join(command)}: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode:
+        raise StudyError(f"{' '.join(command)}: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
     spiceinit = out / "signoff" / "spice"
 
     jobs = {}

@@ -209,11 +209,11 @@ def test_parallel_devices_that_differ_in_one_terminal_stay_apart(lump, position)
 
 # THRESHOLDS AND LIMITS
 @pytest.mark.parametrize("ohms, passes", [(0.99e12, False), (1.01e12, True)])
-def test_a_tie_to_ground_is_dropped_only_from_the_floating_threshold(lump, ohms, passes):
+def test_a_tie_to_ground_is_taken_only_from_the_floating_threshold(lump, ohms, passes):
     result, lumped = lump(finger("X0", "D", "G", "S"), f"Rw0 S 0 {ohms:g}")
     assert (result.returncode == 0) == passes
     if passes:
-        assert resistors(lumped) == {}
+        assert resistors(lumped) == pytest.approx({("S", "0"): ohms})
     else:
         assert "ohm to ground is no wiring" in error_lines(result)[0]
 
@@ -274,3 +274,39 @@ def test_the_most_moved_net_is_named_in_both_orders(lump):
     assert first.returncode == second.returncode == 0
     assert "most capacitance moved on D (8 ps)" in first.stdout
     assert "most capacitance moved on D (8 ps)" in second.stdout
+
+
+# FOUND BY PROBES
+def test_a_resistor_from_a_piece_to_itself_is_no_path(lump):
+    result, lumped = lump(finger("X0", "D", "G", "S__1"), "Rw0 S__1 S 10", "Rw1 S__1 S__1 1")
+    assert result.returncode == 0, result.stderr
+    assert resistors(lumped) == pytest.approx({("S__X0_ds", "S"): 10})
+
+
+def test_pieces_that_differ_only_in_case_are_one_node(lump):
+    # ngspice joins S__A and s__a, so the two 2 ohm paths lie in parallel
+    result, lumped = lump(finger("X0", "D", "G", "S__A"), "Rw0 S__A S 2", "Rw1 s__a S 2")
+    assert result.returncode == 0, result.stderr
+    assert resistors(lumped) == pytest.approx({("S__X0_ds", "S"): 1})
+
+
+def test_a_floating_net_keeps_its_tie_to_ground(lump):
+    result, lumped = lump(finger("X0", "D", "G", "S"), "Rw0 FILL__1 FILL 3", "Rw1 FILL__1 0 1e15",
+                          "Rw2 FILL 0 1e15", "Cw0 FILL__1 S 1f", "Cw1 FILL D 2f", ports="D G S B FILL")
+    assert result.returncode == 0, result.stderr
+    assert "Rt0 FILL 0 5e+14" in lumped
+
+
+def test_fingers_are_weighted_by_their_count(lump):
+    # one finger through 2 ohm and three through 4 ohm: 1/16 x 2 + 9/16 x 4 = 2.375 ohm
+    result, lumped = lump(finger("X0", "D", "G", "S__1"),
+                          finger("X1", "D", "G", "S__2", w=3).replace("w=3", "w=3 nf=3"),
+                          "Rw0 S__1 S 2", "Rw1 S__2 S 4")
+    assert result.returncode == 0, result.stderr
+    assert resistors(lumped) == pytest.approx({("S__X0_ds", "S"): 2.375})
+
+
+def test_wiring_on_the_ground_node_fails(lump):
+    result, lumped = lump(finger("X0", "D", "G", "GND__1"), "Rw0 GND__1 GND 2")
+    assert result.returncode != 0
+    assert "the ground node GND__1 is a piece of wiring" in error_lines(result)[0]

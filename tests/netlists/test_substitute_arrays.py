@@ -111,3 +111,29 @@ def test_a_missing_cell_or_file_fails(substitute, tmp_path):
 def test_an_array_without_its_extracted_netlist_fails(tmp_path):
     result = command("substitute_arrays.py", BLOCK, tmp_path / "flat.spice", "--cell", "block", f"--array={STACK}")
     assert "give SCHEMATIC=EXTRACTED" in error(result)
+
+
+# FOUND BY PROBES
+def test_a_stale_extraction_fails(substitute, tmp_path):
+    # the only finger of XM2 is gone from the extraction
+    last = "X2 S__3 B VSS__2 VSS__1 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.5\n"
+    stale = changed(tmp_path, STACK_RC, last, "")
+    result, _ = substitute(extracted=stale)
+    assert "the extracted stack holds W 0 in 0 fingers of sky130_fd_pr__nfet_01v8 L 0.5" in error(result)
+    assert "where its schematic holds W 2 in 1" in error(result)
+
+
+def test_ground_in_an_extraction_stays_ground_and_a_stray_node_fails(substitute, tmp_path):
+    grounded = changed(tmp_path, STACK_RC, "Cw1 D__2 G 0.5f", "Cw1 D__2 G 0.5f\nCw2 S__1 0 3f\nCw3 D__1 GND 2f")
+    result, flat = substitute(extracted=grounded)
+    assert result.returncode == 0, result.stderr
+    assert "Cw2_stack MID__stack_1 0 3f" in flat and "Cw3_stack OUT__stack_1 GND 2f" in flat
+    stray = changed(tmp_path, STACK_RC, "Cw1 D__2 G 0.5f", "Cw1 D__2 VSUBS 0.5f")
+    result, _ = substitute(extracted=stray)
+    assert "the node VSUBS is neither a port of stack nor a piece of one" in error(result)
+
+
+def test_a_multiplier_on_the_block_fails(substitute, tmp_path):
+    multiplied = changed(tmp_path, BLOCK, "W=4 L=0.15 nf=2", "W=4 L=0.15 nf=2 m=2")
+    result, _ = substitute(block=multiplied)
+    assert "the block's XM1 has a multiplier" in error(result)

@@ -91,9 +91,16 @@ def test_each_bound_holds_just_inside_and_fails_just_outside(bounds, name, refer
     assert delta == pytest.approx((value - reference) * (100 / reference if name == "supply_ma" else 1))
 
 
-def test_a_bounded_figure_missing_from_a_run_fails(bounds):
+def test_a_bounded_figure_missing_from_either_run_fails(bounds):
     with pytest.raises(bounds.StudyError, match="gain_db is missing"):
         bounds.deltas({"iip3_dbm": 0.6}, {"gain_db": 13.0, "iip3_dbm": 0.6})
+    with pytest.raises(bounds.StudyError, match="gain_db is missing"):
+        bounds.deltas({"gain_db": 11.0, "iip3_dbm": 0.6}, {"iip3_dbm": 0.6})
+
+
+def test_a_zero_reference_supply_fails(bounds):
+    with pytest.raises(bounds.StudyError, match="supply_ma of the rc netlist is 0"):
+        bounds.deltas({"supply_ma": 1.6}, {"supply_ma": 0.0})
 
 
 def test_the_table_names_a_lumped_run_outside_its_bound(bounds):

@@ -103,21 +103,21 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on 
 
 ## Netlist of the block's benches
 
-The block's benches simulate each array as a lumped netlist, written by benches/netlists/lump_wiring.py from Magic's full rc extraction. The parallel fingers of each device become one instance with W, nf, ad, as, pd and ps summed, as LVS merges them, and each finger's diffusion area and perimeter are counted on the net that they sit on. Transistors with all four terminals on one net (the dummies) are dropped, as LVS drops them. The wiring resistance of each net is reduced to a few resistors between the node that bears the net's name and one node for each device terminal. They hold the resistance matrix that these terminals see when each finger of a terminal draws an equal share of its current, so the mean drop over a device's fingers and the drop that one device causes on another through a shared path are those of Magic's network. A device's body is lumped like its other terminals, and terminals fed through the same pieces in the same shares share one node. The wiring capacitance of each pair of nets is placed on the nets' own nodes. benches/netlists/merge_fingers.py does the merge alone and leaves every other line as it is.
+The block's benches simulate each array as a lumped netlist, written by benches/netlists/lump_wiring.py from Magic's full rc extraction. The parallel fingers of each device become one instance with W, nf, ad, as, pd and ps summed, as LVS merges them, and each finger's diffusion area and perimeter are counted on the net that they sit on. Transistors with all four terminals on one net (the dummies) are dropped, as LVS drops them. The wiring resistance of each net is reduced to a few resistors between the node that bears the net's name and one node for each device terminal. They hold the resistance matrix that these terminals see when each finger of a terminal draws an equal share of its current (a line with nf fingers counts nf times), so the mean drop over a device's fingers and the drop that one device causes on another through a shared path are those of Magic's network. A device's body is lumped like its other terminals, and terminals fed through the same pieces in the same shares share one node. The wiring capacitance of each pair of nets is placed on the nets' own nodes. benches/netlists/merge_fingers.py does the merge alone and leaves every other line as it is.
 
 The reducer reads a whole block's flat extraction as well. Every net is lumped to the node of its own name, which signoff gives to every net that it extracts, whether the net is a port or an inner net such as SA. The kit's resistors and MIM capacitors pass through as written, with each terminal lumped as a transistor's is and a resistor's third terminal taken as its body. A terminal that sits on the net's own node stays there. The reduction refuses a netlist that it cannot represent:
 
 | Rule | Value | Beyond it |
 |---|---|---|
-| A resistor to ground | at least 1e12 ohm | dropped as signoff's tie of floating metal; a lower one fails |
-| A net whose every terminal lies within | 1e-9 ohm of its own node | keeps its terminals on that node |
+| A resistor to ground | at least 1e12 ohm | signoff's tie of floating metal, kept in parallel at the net's own node; a lower one fails |
+| A terminal within | 1e-9 ohm of its net's own node | sits on that node |
 | A coupling between terminals | at least 1e-12 of the net's largest conductance | realised; a weaker one is left out |
-| Path resistance of the realised network | within 0.1 % of the extraction's, for every terminal pair | fails |
+| Each entry R_ij of the realised network's resistance matrix | within 0.1 % of the square root of R_ii R_jj from the extraction's | fails |
 | Capacitance moved onto a net's own node, times the resistance it crosses, summed over the net | at most 20 ps (0.11 rad at 915 MHz) | fails |
 
-The arrays' nets move their capacitance across at most 9.8 ps, on VTAIL, whose gate poly lies behind it, and 2.1 ps on LOP and LON. signoff's pex accepts the lumped arrays as their own extraction (`extracted =` in a copy of the configuration, `signoff run --only pex`), which matches them to the schematic, with 21 resistors in quad_array and 23 in gm_array.
+A resistor from a piece to itself is dropped, and pieces whose names differ only in case are one node, as in ngspice. The realised resistors can be negative where two terminals share most of their path (three on the VSS net of gm_array, down to -423 ohm); the network as a whole stays passive, and ngspice takes it. A net with many terminals behind a common path is realised with a resistor between every pair, so a whole block's VSS or VDD net may come out with far more resistors than went in (80,200 from 401 for 400 terminals in one probe), which the lumping does not limit yet. The arrays' nets move their capacitance across at most 9.8 ps, on VTAIL, whose gate poly lies behind it, and 2.1 ps on LOP and LON. signoff's pex accepts the lumped arrays as their own extraction (`extracted =` in a copy of the configuration, `signoff run --only pex`), which matches them to the schematic, with 21 resistors in quad_array and 23 in gm_array.
 
-`signoff sim` simulates a block without a layout on its cells' schematics, even where a cell has `extracted =`, so the block's schematic carries the arrays only through benches/netlists/substitute_arrays.py. It finds the block's transistors that each array's per-finger schematic adds up to (M1 to M4 for quad_array, M5 to M8 for gm_array), refuses fingers whose width, count, length or model differ from them, maps each array port to the block net that those transistors reach, and writes the block flat with the extracted array in their place, each piece renamed into the block's nets. lump_wiring.py then reduces that flat block like any whole-block extraction. Once the block is laid out, its own flat extraction takes the same path.
+`signoff sim` simulates a block without a layout on its cells' schematics, even where a cell has `extracted =`, so the block's schematic carries the arrays only through benches/netlists/substitute_arrays.py. It finds the block's transistors that each array's per-finger schematic adds up to (M1 to M4 for quad_array, M5 to M8 for gm_array), refuses fingers whose width, count, length or model differ from them, refuses an extraction whose devices, merged as LVS merges them, differ from the schematic's, refuses any multiplier, maps each array port to the block net that those transistors reach, and writes the block flat with the extracted array in their place, each piece renamed into the block's nets. Ground stays ground, and a node that is neither a port nor a piece of one is refused. lump_wiring.py then reduces that flat block like any whole-block extraction. Once the block is laid out, its own flat extraction takes the same path.
 
 ### Bounds
 

@@ -18,7 +18,7 @@ The RF tones start at t = 0, so the IF ports carry a decay of their coupling net
 
 All tones are whole numbers of cycles in the window, so the lines are orthogonal and the fit runs through FFTs, with the decay projected off them. The network's time constant is r_if_load (C_IF + c_if_load) + R_L C_IF, with C_IF the coupling capacitor at the corner's own passives and R_L the load resistor, both from the corner's entry of the sizing file (5.00 pF and 280.9 ns at tt, 5.60 pF and 312.4 ns at ss, 4.43 pF and 251.1 ns at ff). The formula leaves out the quad's output conductance, which shunts R_L, and lies up to 1.8 % above the time constant that the runs solve to. The coupling capacitors leave no DC between the ports once settled, so tones.py solves for the time constant that leaves the fit no DC, within 10 % of the formula, and a record for which none exists is refused as one that decays in a way the network does not explain. The IIP2 of samples 1 and 2 in the short form (+57.28 and +53.78 dBm) lies within 0.11 dB of the same fit of the last 1 us of the 3.3 us runs at 20 ps (+57.17 and +53.68 dBm, `SIGNOFF_DIR=RUN SIGNOFF_CORNER=tt python3 benches/post/tones.py --sizing build/sizing/gilbert_mixer.json --step-ps 20` with the locked conditions in SIGNOFF_F_LO and the other parameters), where the decay has all but gone.
 
-The decay is kept only where it is resolved. Its level is the most that the decay fitted at the network's time constant puts into the DC bin (counted as 2 |mean|) or into a bin that a figure reads, and its resolution is the larger of the floor and 5 standard errors of that level, taken from the bins outside the lines. On 22 conversion records of the schematic at tt (the nominal run and samples 1 to 21 of `signoff sim signoff/gilbert_mixer.toml conversion --corner tt --schematic`) the standard errors stand 3.0 to 4.9 dB above the floor, so the floor alone would keep a decay of numerical noise on a record that has none. A decay under its resolution is left out of the fit, no tau_ns is printed and a note says so. Its resolution is then added to each bin read in proportion to the decay's spectrum, and a record whose DC beside the network's decay (2 |mean|) exceeds the resolution is refused, because the coupling capacitors leave none. On those records every decay lies at least 38.7 dB above its resolution, and every figure is that of the earlier rule to the printed digit.
+The decay is kept only where it is resolved. Its level is the most that the decay fitted at the network's time constant puts into the DC bin (counted as 2 |mean|) or into a bin that a figure reads, and its resolution is the larger of the floor and 5 standard errors of that level, taken from the bins outside the lines. On 22 conversion records of the schematic at tt (the nominal run and samples 1 to 21 of `signoff sim signoff/gilbert_mixer.toml conversion --corner tt --schematic`) the standard errors stand 3.0 to 4.9 dB above the floor, so the floor alone would keep a decay of numerical noise on a record that has none. A decay under its resolution is left out of the fit, no tau_ns is printed and a note says so. Its resolution is then added to each bin read in proportion to the decay's spectrum, and a record whose DC beside the network's decay (2 |mean|) exceeds the resolution is refused, because the coupling capacitors leave none. On those records every decay lies at least 38.7 dB above its resolution, and every figure is that of the earlier rule to the printed digit. In the two-core clean-clone run of commit 3dc167d every one of the sign-off's 46 conversion runs resolved its decay and printed tau_ns, and IIP2 was resolved in 33 of the 40 samples, as before.
 
 A corner with `if_coupling_pf = 0` in the sizing file has DC-coupled IF ports. No decay is fitted there, the window waits for no time constant, and the mean of V(IFP) - V(IFN) over the window is printed as if_dc_mv, the offset that such a port carries.
 
