@@ -21,7 +21,7 @@ PASSIVE_MODEL = re.compile(r"(^|__)(res|cap)_", re.I)
 # THRESHOLDS
 # signoff ties floating metal to ground through 1e15 ohm; anything lower to ground is a real path
 FLOATING_OHM = 1e12
-# a net whose every path lies under this stays on its own node
+# a terminal whose path lies under this sits on its net's own node
 ZERO_OHM = 1e-9
 # a conductance under this share of a net's largest one is left out of the realised network
 COUPLING_SHARE = 1e-12
@@ -30,7 +30,7 @@ COUPLING_SHARE = 1e-12
 # the realised network must reproduce every path resistance of the extraction to this share
 PATH_LIMIT = 1e-3
 # capacitance moved onto a net's own node, times the resistance it crosses, summed over the net;
-# 20 ps is 0.11 rad at 915 MHz, and the arrays' nets reach 0.3 to 10 ps
+# 20 ps is 0.11 rad at 915 MHz, and the arrays' nets reach up to 10 ps
 MOVED_LIMIT_S = 20e-12
 
 
@@ -66,8 +66,8 @@ class Passive:
 
     def keys(self):
         # the third terminal of a kit resistor is its body
-        return [(self.name, str(position + 1)) if position < 2 else body_key([self.pieces[2]], self.nets[2], self.name)
-                for position in range(len(self.pieces))]
+        return [(self.name, str(position + 1)) if position < 2
+                else body_key([self.pieces[2]], self.nets[2], self.name) for position in range(len(self.pieces))]
 
 
 # READING
@@ -138,12 +138,12 @@ class Network:
             raise NetlistError(f"{self.path}: {what} {node} has no resistive path to {self.net}")
         return self.position.get(self.index[node])
 
-    def drops(self, groups):
+    def drops(self, groups, what="the terminal"):
         """Resistance matrix between groups of nodes, each group fed in the given shares."""
         feeds = np.zeros((len(self.position), len(groups)))
         for column, group in enumerate(groups):
             for node, share in group.items():
-                place = self.reached(node, "the terminal")
+                place = self.reached(node, what)
                 if place is not None:
                     feeds[place, column] += share
         if self.solver is None:
@@ -152,17 +152,7 @@ class Network:
 
     def resistances(self, nodes):
         """Resistance from each node to the net's own node."""
-        places = [self.reached(node, "the capacitor node") for node in nodes]
-        found = np.zeros(len(nodes))
-        inner = [(n, place) for n, place in enumerate(places) if place is not None]
-        if inner and self.solver is not None:
-            feeds = np.zeros((len(self.position), len(inner)))
-            for column, (_, place) in enumerate(inner):
-                feeds[place, column] = 1
-            voltages = self.solver.solve(feeds)
-            for column, (n, place) in enumerate(inner):
-                found[n] = voltages[place, column]
-        return found
+        return np.diag(self.drops([{node: 1.0} for node in nodes], "the capacitor node"))
 
 
 def share_of(pieces):
@@ -180,7 +170,7 @@ def realised(matrix):
     try:
         conductance = np.linalg.inv(matrix)
     except np.linalg.LinAlgError:
-        return None
+        return None, None
     largest = abs(conductance).max()
     between = [(i, j, -1 / conductance[i, j]) for i in range(size) for j in range(i + 1, size)
                if abs(conductance[i, j]) > COUPLING_SHARE * largest]
@@ -318,7 +308,7 @@ def lump(text, path):
         if wired:
             matrix = matrix[np.ix_(wired, wired)]
             named = [list(slots.values())[n][0] for n in wired]
-            between, to_net = realised(matrix) or (None, None)
+            between, to_net = realised(matrix)
             check_paths(net, named, matrix, between, to_net, path)
             resistor_lines += [(node_of[net, named[n]], net, ohms) for n, ohms in to_net]
             resistor_lines += [(node_of[net, named[i]], node_of[net, named[j]], ohms) for i, j, ohms in between]
