@@ -27,11 +27,13 @@ WIDTH_UM = 10.0
 FINGERS = 2
 LENGTHS_UM = (0.15, 0.3, 0.5)
 VSB_V = (0.0, 0.3, 0.7)
-VDS_V = (0.2, 0.3, 0.4)
 DRAIN_STEP_V = 5e-3
 
-# Every table must reach the top of the grid within the 1.8 V gate sweep. At L 0.5, vds 0.2 V,
-# vsb 0.7 V and ss at 125 C the device is in triode and reaches only about 51 uA/um at 1.8 V.
+# Every table must reach the top of the density grid within the gate sweep, which ends at 1.95 V,
+# the top of the kit's valid Vgs for the device. The lowest drain voltage is set by that. At L 0.5,
+# vsb 0.7 V and ss at 125 C the device is in triode and reaches about 51.8 uA/um at vds 0.18 V but
+# only 49.2 uA/um at 0.17 V. The 0.2 V point is kept, so lookups from 0.2 V up read the same tables.
+VDS_V = (0.18, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 DENSITY_UA_PER_UM = np.geomspace(0.1, 50.0, 30)
 
 # corner: process, temperature in C

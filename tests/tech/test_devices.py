@@ -47,7 +47,7 @@ def test_table_holds_every_length_corner_and_bias(table):
     lengths = table["nfet_01v8"]["lengths"]
     assert [entry["length_um"] for entry in lengths] == [0.15, 0.3, 0.5]
     expected = {(corner, vsb, vds) for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-                for vsb in (0.0, 0.3, 0.7) for vds in (0.2, 0.3, 0.4)}
+                for vsb in (0.0, 0.3, 0.7) for vds in (0.18, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)}
     grid = lengths[0]["tables"][0]["density_ua_per_um"]
     assert len(grid) == 30
     for entry in lengths:
@@ -57,6 +57,18 @@ def test_table_holds_every_length_corner_and_bias(table):
             assert item["density_ua_per_um"] == grid
             for key in characterise.TABLE_ARRAYS:
                 assert len(item[key]) == len(grid), key
+
+
+def test_drain_grid_spans_the_tail_and_the_quad(table):
+    corners = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+    for entry in table["nfet_01v8"]["lengths"]:
+        for corner in corners:
+            for vsb in (0.0, 0.3, 0.7):
+                drains = sorted(item["vds_v"] for item in entry["tables"]
+                                if (item["corner"], item["vsb_v"]) == (corner, vsb))
+                where = (entry["length_um"], corner, vsb)
+                assert drains[0] <= 0.18 and drains[-1] >= 0.8, where
+                assert max(np.diff(drains)) <= 0.1 + 1e-9, where
 
 
 def test_gm_over_id_falls_and_vgs_rises_with_density(table):
@@ -161,6 +173,26 @@ def test_table_point_matches_a_fresh_operating_point(table, tmp_path):
     gm_over_id = (current["high"] - current["low"]) / (2 * step) / current["mid"]
     assert current["mid"] / width * 1e6 == pytest.approx(grid[index], rel=0.005)
     assert gm_over_id == pytest.approx(item["gm_over_id"][index], rel=0.01)
+
+
+def test_gm_over_gds_between_drain_points_matches_a_fresh_sweep(table, tmp_path):
+    length, vsb, vds, density = 0.15, 0.3, 0.47, 3.0
+    below, above = find(table, length, "tt", vsb, 0.4), find(table, length, "tt", vsb, 0.5)
+    fraction = (vds - 0.4) / (0.5 - 0.4)
+    low, high = (characterise.at_density(item, "gm_over_gds", density) for item in (below, above))
+    assert high > low * 1.05
+
+    bench = characterise.bench_name(length, vsb, vds)
+    points = [f"{bench} gate bench length={length:g} vsb={vsb:g} vds={vds:g} "
+              f"step={characterise.DRAIN_STEP_V:g} width={characterise.WIDTH_UM:g} fingers={characterise.FINGERS}"]
+    points += [".save v(gate)"] + [f".save i(v.{bench}.{source})" for source in ("vdrain", "vlow", "vhigh")]
+    points += [f".save {characterise.device(bench, quantity)}" for quantity in ("vdsat", "cgs", "cgd", "cgso", "cgdo")]
+    header = characterise.models("tt", "typ") + [".temp 27"]
+    folder = characterise.run(tmp_path / "sweep", characterise.DECKS / "nfet_sweep.sp", header, points)
+    fresh = characterise.sweep_table(characterise.read_raw(folder / "sweep.raw"), bench)
+
+    simulated = characterise.at_density(fresh, "gm_over_gds", density)
+    assert low + fraction * (high - low) == pytest.approx(simulated, rel=0.02)
 
 
 # GRID

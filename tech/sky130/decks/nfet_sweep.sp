@@ -21,9 +21,11 @@ vgate gate 0 0
 * The gate sweep is differentiated twice over, so the solution is held far below the default tolerance.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
+* The sweep ends at 1.95 V, the top of the kit's valid Vgs, so the longest device at the lowest drain
+* voltage still reaches the top of the density grid.
 .control
 set filetype=ascii
-dc vgate 0 1.8 2m
+dc vgate 0 1.95 2m
 write sweep.raw
 .endc
 .end
