@@ -1,3 +1,5 @@
+mod common;
+
 use std::f64::consts::{PI, SQRT_2};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -15,6 +17,7 @@ use kunquadsizer::sizer::table::{
 const DESIGN: &str = "designs/gilbert_mixer.toml";
 const LIMITS: &str = "signoff/gilbert_mixer.limits.toml";
 const DEVICES: &str = "tech/sky130/devices.toml";
+const TAIL_UNITS: &str = "\nunits = 14 ";
 
 fn close(value: f64, expected: f64, tolerance: f64) {
     assert!(
@@ -111,11 +114,18 @@ fn gain_on_stated_figures() {
     close(2.0 / PI * 10.0 * 0.36, 2.291831181, 1e-9);
     close(formulas::degeneration_factor(0.02, 10.0), 1.0 / 1.1, 1e-12);
     close(formulas::divider(2e-12, 0.5e-12), 0.8, 1e-12);
-    close(formulas::pole(25e6, 25e6), 1.0 / SQRT_2, 1e-12);
-    // w C / gm = 1 at 1 GHz
+    // w C / gs = 1 at 1 GHz
     close(
-        formulas::node_factor(1e9, 1e-12, 2.0 * PI * 1e-3),
+        formulas::node_factor(1e9, 1e-12, 2.0 * PI * 1e-3, 0.0),
         1.0 / SQRT_2,
+        1e-12,
+    );
+    // the pair's gds equal to the quad's source conductance takes half
+    close(formulas::node_factor(1e9, 0.0, 1e-2, 1e-2), 0.5, 1e-12);
+    // both: |1 / (2 + j)|
+    close(
+        formulas::node_factor(1e9, 1e-12, 2.0 * PI * 1e-3, 2.0 * PI * 1e-3),
+        1.0 / 5f64.sqrt(),
         1e-12,
     );
     close(formulas::decibels(10.0), 20.0, 1e-12);
@@ -143,6 +153,64 @@ fn if_coupling_on_stated_figures() {
 }
 
 #[test]
+fn if_load_on_stated_figures() {
+    // a quad conductance of 1 / R_L halves the load
+    close(formulas::if_load_factor(4e6, 1000.0, 0.0, 1e-3, None), 0.5, 1e-12);
+    // 2 C_F at its own pole with R_L
+    let pole_hz = 1.0 / (2.0 * PI * 1000.0 * 2.0 * 3e-12);
+    close(formulas::if_load_factor(pole_hz, 1000.0, 3e-12, 0.0, None), 1.0 / SQRT_2, 1e-12);
+    // a port of R_L behind a coupling capacitor too large to count halves it too
+    close(
+        formulas::if_load_factor(4e6, 1000.0, 0.0, 0.0, Some((1.0, 1000.0, 0.0))),
+        0.5,
+        1e-9,
+    );
+    // the port at 4 MHz, worked out with complex numbers: 5 pF into 50 kohm || 0.5 pF beside 1 kohm
+    let w = 2.0 * PI * 4e6;
+    let (r, c, cc) = (50e3, 0.5e-12, 5e-12);
+    let d = 1.0 + (w * r * c).powi(2);
+    let (re, im) = (r / d, -w * r * r * c / d - 1.0 / (w * cc));
+    let (g, b) = (re / (re * re + im * im), -im / (re * re + im * im));
+    let expected = 1.0 / (1000.0 * (1e-3 + g).hypot(b));
+    close(formulas::if_load_factor(4e6, 1000.0, 0.0, 0.0, Some((cc, r, c))), expected, 1e-12);
+    assert!(expected < 1.0 && expected > 0.97, "{expected}");
+}
+
+#[test]
+fn quad_output_conductance_by_hand() {
+    // constant gm/Id k and gm/gds r: gm1 gm2 / (gm1 + gm2) = k I1 I2 / I, and the quad's conductance on
+    // the IF current difference is (4 / r) gm1 gm2 / (gm1 + gm2) = (k I / r) / cosh^2(k A_g sin(theta) / 2)
+    let (k, r) = (20.0, 10.0);
+    let density: Vec<f64> = (0..30).map(|step| 0.1 * 1.25f64.powi(step)).collect();
+    let vgs: Vec<f64> = density.iter().map(|rho| 0.5 + (rho / 0.1).ln() / k).collect();
+    let other = vec![1.0; 30];
+    let curve = Curve::new(
+        "exponential",
+        density,
+        [vec![k; 30], vec![r; 30], vgs, other.clone(), other.clone(), other],
+    )
+    .unwrap();
+    let (tail_ua, lo) = (20.0, 0.3);
+    let steps = 20000;
+    let mean: f64 = (0..steps)
+        .map(|step| {
+            let theta = 2.0 * PI * (step as f64 + 0.5) / steps as f64;
+            1.0 / (k * lo * theta.sin() / 2.0).cosh().powi(2)
+        })
+        .sum::<f64>()
+        / steps as f64;
+    let quad = formulas::commutation(&curve, 10.0, tail_ua, lo).unwrap();
+    // the conductance counts gds in the source node too, a share 1 / (1 + 1 / r) of the hand figure
+    close(quad.output_s, k * tail_ua * 1e-6 / r * mean, 2e-3);
+    // the source conductance is gm1 + gm2 + gds1 + gds2 = k I (1 + 1 / r) at every phase
+    close(quad.source_s, k * tail_ua * 1e-6 * (1.0 + 1.0 / r), 1e-9);
+
+    // a larger LO shortens the commutation, so the conductance falls
+    let wider = formulas::commutation(&curve, 10.0, tail_ua, 2.0 * lo).unwrap();
+    assert!(wider.output_s < 0.6 * quad.output_s, "{} against {}", wider.output_s, quad.output_s);
+}
+
+#[test]
 fn steering_efficiency_by_hand() {
     // constant gm/Id k: the pair is exponential, the RF share is logistic, and 2 share - 1 is
     // tanh(k A_g sin(theta) / 2); for a small LO its fundamental is k A_g / 2, so eta = pi k A_g / 8
@@ -157,7 +225,7 @@ fn steering_efficiency_by_hand() {
         [flat, other.clone(), vgs, other.clone(), other.clone(), other],
     )
     .unwrap();
-    close(formulas::steering_efficiency(&curve, 10.0, 20.0, 0.002).unwrap(), PI * k * 0.002 / 8.0, 1e-3);
+    close(formulas::commutation(&curve, 10.0, 20.0, 0.002).unwrap().steering, PI * k * 0.002 / 8.0, 1e-3);
 
     // a large LO against the same fundamental worked by quadrature
     let lo = 0.5;
@@ -170,12 +238,12 @@ fn steering_efficiency_by_hand() {
         .sum::<f64>()
         * 2.0
         / steps as f64;
-    close(formulas::steering_efficiency(&curve, 10.0, 20.0, lo).unwrap(), quadrature / (4.0 / PI), 1e-3);
+    close(formulas::commutation(&curve, 10.0, 20.0, lo).unwrap().steering, quadrature / (4.0 / PI), 1e-3);
 
-    assert!(formulas::steering_efficiency(&curve, 10.0, 20.0, 0.0).is_err());
-    assert!(formulas::steering_efficiency(&curve, 0.0, 20.0, 0.5).is_err());
+    assert!(formulas::commutation(&curve, 10.0, 20.0, 0.0).is_err());
+    assert!(formulas::commutation(&curve, 0.0, 20.0, 0.5).is_err());
     // a tail current beyond the table's top density leaves the table
-    assert!(formulas::steering_efficiency(&curve, 10.0, 1e6, 0.5).is_err());
+    assert!(formulas::commutation(&curve, 10.0, 1e6, 0.5).is_err());
 }
 
 #[test]
@@ -296,20 +364,7 @@ struct Flat;
 
 impl Lookup for Flat {
     fn curve(&self, _length_um: f64, _vsb_v: f64, _vds_v: f64) -> Result<Curve, SizerError> {
-        let flat = |value: f64| vec![value; 3];
-        Curve::new(
-            "flat",
-            vec![0.1, 1.0, 100.0],
-            [
-                flat(10.0),
-                flat(20.0),
-                flat(0.8),
-                flat(0.1),
-                flat(0.7),
-                flat(0.25),
-            ],
-        )
-        .map_err(SizerError::model)
+        common::flat_curve()
     }
 }
 
@@ -393,10 +448,19 @@ fn lookup_between_table_points() {
         (22.9151 + 23.9655) / 2.0,
         1e-9,
     );
+    // halfway in vds between 0.4 and 0.5 V, where gm/gds still moves
+    let low = corner.curve(0.15, 0.0, 0.4).unwrap().at(3.0).unwrap().gm_over_gds;
+    let high = corner.curve(0.15, 0.0, 0.5).unwrap().at(3.0).unwrap().gm_over_gds;
+    assert!(high > 1.05 * low, "{low} {high}");
+    close(
+        corner.curve(0.15, 0.0, 0.45).unwrap().at(3.0).unwrap().gm_over_gds,
+        (low + high) / 2.0,
+        1e-9,
+    );
     // above the top vds the top point is taken
     assert_eq!(
-        corner.curve(0.15, 0.0, 0.5).unwrap().at(0.1).unwrap(),
-        corner.curve(0.15, 0.0, 0.4).unwrap().at(0.1).unwrap()
+        corner.curve(0.15, 0.0, 0.9).unwrap().at(0.1).unwrap(),
+        corner.curve(0.15, 0.0, 0.8).unwrap().at(0.1).unwrap()
     );
     // the inverse lookup returns to its density
     let density = curve
@@ -439,7 +503,7 @@ fn lookup_outside_the_table_is_an_error() {
         .to_string()
         .contains("vsb"));
     assert!(corner
-        .curve(0.15, 0.0, 0.19)
+        .curve(0.15, 0.0, 0.17)
         .unwrap_err()
         .to_string()
         .contains("below"));
@@ -575,7 +639,7 @@ fn a_gain_no_size_meets_is_refused() {
         .as_array()
         .unwrap()
         .iter()
-        .map(|corner| corner["gain_db"].as_f64().unwrap())
+        .flat_map(|corner| [corner["gain_db"].as_f64().unwrap(), corner["gain_with_card_coefficient_db"].as_f64().unwrap()])
         .fold(f64::INFINITY, f64::min);
     let best = format!("(best {worst:.2} dB");
 
@@ -603,19 +667,11 @@ fn a_gain_no_size_meets_is_refused() {
 
 #[test]
 fn offset_limits_of_the_loads_and_the_quad() {
-    // six stripes of load and six units of quad meet the budget
+    // six stripes of load meet the budget and five do not
     let folder = tempfile::tempdir().unwrap();
-    let design = design_copy(
-        folder.path(),
-        &[
-            ("max_stripes = 16", "max_stripes = 6"),
-            ("min_units = 12", "min_units = 2"),
-            ("max_units = 40", "max_units = 6"),
-        ],
-    );
+    let design = design_copy(folder.path(), &[("max_stripes = 16", "max_stripes = 6")]);
     let document = sized(&design, folder.path());
     assert_eq!(document["passives"]["loads"]["stripes"], 6);
-    assert_eq!(document["arrays"][0]["devices"][0]["units"], 6);
 
     let folder = tempfile::tempdir().unwrap();
     let design = design_copy(folder.path(), &[("max_stripes = 16", "max_stripes = 5")]);
@@ -625,26 +681,43 @@ fn offset_limits_of_the_loads_and_the_quad() {
         &["offset_mv_mc: ", "5 stripes", "mV sigma, needs 2.21"],
     );
 
+    // four units of quad meet its share and three do not; four units alone run too dense for the
+    // headroom at the fast corners, so that is what refuses them
     let folder = tempfile::tempdir().unwrap();
     let design = design_copy(folder.path(), &[("min_units = 12", "min_units = 2"), ("max_units = 40", "max_units = 4")]);
+    refused(&design, folder.path(), &["kunquadsizer: error: headroom_margin_v: M1-M4"]);
+
+    let folder = tempfile::tempdir().unwrap();
+    let design = design_copy(folder.path(), &[("min_units = 12", "min_units = 2"), ("max_units = 40", "max_units = 3")]);
     refused(
         &design,
         folder.path(),
-        &["offset_mv_mc: ", "quad.max_units (4)", "needs 2.71"],
+        &["offset_mv_mc: ", "needs 4 units, more than quad.max_units (3)", "needs 2.71"],
     );
 }
 
 #[test]
-fn headroom_margin_at_the_cold_slow_corner() {
-    // a margin just under the design's least Vds - Vdsat at ss_cold passes, just over it fails
+fn headroom_margin_at_the_least_corner() {
+    // a margin just under the design's least Vds - Vdsat over every corner, with and without the
+    // card's coefficient, passes, and just over it fails at that corner
     let folder = tempfile::tempdir().unwrap();
     let document = sized(&design_copy(folder.path(), &[]), folder.path());
-    let devices = document["predictions"]["headroom"]["devices"].as_array().unwrap();
+    let headroom = &document["predictions"]["headroom"];
+    let corner = headroom["corner"].as_str().unwrap().to_string();
+    let devices = headroom["devices"].as_array().unwrap();
     let (least, device) = devices
         .iter()
         .map(|entry| (entry["margin_v"].as_f64().unwrap(), entry["device"].as_str().unwrap().to_string()))
         .fold((f64::INFINITY, String::new()), |best, entry| if entry.0 < best.0 { entry } else { best });
     assert!(least > 0.05, "{least}");
+    assert_eq!(headroom["least_device"].as_str().unwrap(), device);
+    let every = document["corners"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .flat_map(|entry| [entry["figures"]["headroom_v"].as_f64().unwrap(), entry["with_card_coefficient"]["headroom_v"].as_f64().unwrap()])
+        .fold(f64::INFINITY, f64::min);
+    assert_eq!(every, least);
     let under = format!("headroom_margin_v = {:.4}", least - 0.001);
     let over = format!("headroom_margin_v = {:.4}", least + 0.001);
 
@@ -653,7 +726,38 @@ fn headroom_margin_at_the_cold_slow_corner() {
 
     let folder = tempfile::tempdir().unwrap();
     let design = design_copy(folder.path(), &[("headroom_margin_v = 0.05", over.as_str())]);
-    refused(&design, folder.path(), &[&format!("headroom_margin_v: {device}"), "ss_cold"]);
+    refused(&design, folder.path(), &[&format!("headroom_margin_v: {device}"), &corner]);
+}
+
+#[test]
+fn a_pair_at_gm_over_id_20_sizes() {
+    // the pair's sources then sit near 0.2 V, which the table once refused
+    let folder = tempfile::tempdir().unwrap();
+    let design = design_copy(folder.path(), &[("gm_over_id = 18.0", "gm_over_id = 20.0")]);
+    let document = sized(&design, folder.path());
+    close(tt_corner(&document)["figures"]["gm_over_id"].as_f64().unwrap(), 20.0, 0.05);
+
+    // with the tails' drains at 0.22 V the request is refused by a margin, not by the table's range
+    let folder = tempfile::tempdir().unwrap();
+    let design = design_copy(
+        folder.path(),
+        &[("gm_over_id = 18.0", "gm_over_id = 20.0"), ("tail_drain_v = 0.25", "tail_drain_v = 0.22")],
+    );
+    let message = refused(&design, folder.path(), &["kunquadsizer: error: headroom_margin_v: "]);
+    assert!(!message.contains("table"), "{message}");
+}
+
+#[test]
+fn tail_headroom_at_the_hot_fast_corner() {
+    // narrower tails run denser, and at ff and 125 C the card's coefficient raises the tail current
+    // further, so 8 tail units leave the tails under the margin there while ss and -40 C still hold
+    let folder = tempfile::tempdir().unwrap();
+    let design = design_copy(folder.path(), &[(TAIL_UNITS, "\nunits = 8\n")]);
+    refused(
+        &design,
+        folder.path(),
+        &["headroom_margin_v: M7-M8", "ff_hot", "with the card's coefficient"],
+    );
 }
 
 #[test]
@@ -661,7 +765,7 @@ fn supply_ceiling_at_tt() {
     // the ceiling just above the design's own tt supply passes, just below it fails
     let folder = tempfile::tempdir().unwrap();
     let document = sized(&design_copy(folder.path(), &[]), folder.path());
-    let supply = tt_corner(&document)["supply_ma"].as_f64().unwrap();
+    let supply = tt_corner(&document)["bias"]["currents_ma"]["supply"].as_f64().unwrap();
     let above = format!("supply_ceiling_tt_ma = {:.4}", supply + 0.001);
     let below = format!("supply_ceiling_tt_ma = {:.4}", supply - 0.001);
 
@@ -746,7 +850,7 @@ fn garbled_device_table() {
         DEVICES,
         folder.path(),
         "devices.toml",
-        &[("gm_over_id = [22.9151, ", "gm_over_id = [")],
+        &[("gm_over_id = [22.907, ", "gm_over_id = [")],
     );
     let design = design_copy(
         folder.path(),
@@ -829,10 +933,10 @@ fn test_conditions_come_from_the_limits() {
         folder.path(),
     );
     let (before, after) = (
-        tt_corner(&base)["eta"].as_f64().unwrap(),
-        tt_corner(&weak_lo)["eta"].as_f64().unwrap(),
+        tt_corner(&base)["figures"]["steering"].as_f64().unwrap(),
+        tt_corner(&weak_lo)["figures"]["steering"].as_f64().unwrap(),
     );
-    assert!(after < before - 0.005, "eta {before} to {after}");
+    assert!(after < before - 0.005, "steering {before} to {after}");
     assert!(
         tt_corner(&weak_lo)["gain_db"].as_f64().unwrap()
             < tt_corner(&base)["gain_db"].as_f64().unwrap()

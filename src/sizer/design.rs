@@ -6,6 +6,7 @@ use std::path::Path;
 use super::error::SizerError;
 use super::formulas::{self, mim_ff, mim_side_um, on_grid, ResistorModel};
 use super::inputs::{Corner, Design};
+use super::predict;
 use super::table::{Capacitor, DeviceTable, Lookup, Passive};
 
 pub const GENERIC_RESISTOR: &str = "sky130_fd_pr__res_xhigh_po";
@@ -257,8 +258,7 @@ pub fn size(
             length_um: design.quad.length_um,
             fingers: 2 * units,
         };
-        let point = quad_curve.at(tail_a / 2.0 * 1e6 / quad.width_um())?;
-        let gate_f = 2.0 * (point.cgs_ff_per_um + point.cgd_ff_per_um) * quad.width_um() * 1e-15;
+        let gate_f = predict::lo_input_ff(table, quad.width_um(), quad.length_um)? * 1e-15;
         let lo_gate_vpk = tt.params.lo_vpk_diff * formulas::divider(lo_coupling_f, gate_f);
         let gain = formulas::quad_offset_gain(tail_a, load_ohm, lo_gate_vpk);
         let threshold_mv = quad_sigma_target_mv / (2.0 * gain);

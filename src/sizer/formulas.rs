@@ -12,40 +12,67 @@ pub fn conversion_gain(gm_s: f64, load_ohm: f64, efficiency: f64, factors: &[f64
     2.0 / PI * gm_s * load_ohm * efficiency * factors.iter().product::<f64>()
 }
 
-/// Fundamental of the quad's steering of the RF current relative to abrupt switching. The RF current
-/// at a switching pair's sources divides as the two devices' gm, which changes more slowly over the
-/// LO cycle than their DC currents do, so the switching pair is solved at each LO phase: the common
-/// gate-source level c holds I1 + I2 at the tail current with v1,2 = c +- A_g sin(theta) / 2, and the
-/// RF share is gm1 / (gm1 + gm2).
-pub fn steering_efficiency(curve: &Curve, width_um: f64, tail_ua: f64, lo_gate_vpk: f64) -> Result<f64, String> {
+/// One switching pair of the quad over the LO cycle
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Commutation {
+    /// fundamental of the RF current's share relative to abrupt switching
+    pub steering: f64,
+    /// mean conductance that the quad shows to a differential IF voltage on its drains, on the IF
+    /// current difference (i1 + i4) - (i2 + i3), in S
+    pub output_s: f64,
+    /// mean conductance of the switching pair at its common source, in S
+    pub source_s: f64,
+}
+
+/// The switching pair solved at each LO phase. The common gate-source level c holds I1 + I2 at the
+/// tail current with v1,2 = c +- A_g sin(theta) / 2, and the RF current divides as the two devices'
+/// gm, which changes more slowly over the cycle than their DC currents do. While both devices conduct,
+/// a differential drain voltage v moves the tail current between them: with the source node free and
+/// the tail fixed, i1 = (v / 2) (gds1 gm2 + gds2 gm1 + 2 gds1 gds2) / (gm1 + gm2 + gds1 + gds2), and
+/// both pairs of the quad add that to the IF current difference. A fully switched device carries the
+/// tail whatever its drain does, so the conductance is that of the commutation only.
+pub fn commutation(curve: &Curve, width_um: f64, tail_ua: f64, lo_gate_vpk: f64) -> Result<Commutation, String> {
     if !(width_um > 0.0 && tail_ua > 0.0 && lo_gate_vpk > 0.0) {
         return Err(format!("no steering with width {width_um} um, tail {tail_ua} uA and LO {lo_gate_vpk} V"));
     }
     const PHASES: usize = 256;
-    let current = |vgs: f64| curve.at_vgs(vgs).map(|(density, gm_over_id)| (density * width_um, gm_over_id));
-    let mut fundamental = 0.0;
+    let device = |vgs: f64| {
+        curve.at_vgs(vgs).map(|(density, gm_over_id, gm_over_gds)| {
+            let current = density * width_um;
+            let gm = gm_over_id * current;
+            (current, gm, gm / gm_over_gds)
+        })
+    };
+    let (mut fundamental, mut output, mut source) = (0.0, 0.0, 0.0);
     for step in 0..PHASES {
         let theta = 2.0 * PI * (step as f64 + 0.5) / PHASES as f64;
         let half = lo_gate_vpk * theta.sin() / 2.0;
         let (mut low, mut high) = (-1.0, 2.0);
         for _ in 0..80 {
             let level = (low + high) / 2.0;
-            match (current(level + half), current(level - half)) {
-                (Some((i1, _)), Some((i2, _))) if i1 + i2 <= tail_ua => low = level,
+            match (device(level + half), device(level - half)) {
+                (Some((i1, _, _)), Some((i2, _, _))) if i1 + i2 <= tail_ua => low = level,
                 _ => high = level,
             }
         }
-        let (Some((i1, g1)), Some((i2, g2))) = (current(low + half), current(low - half)) else {
+        let (Some((i1, g1, d1)), Some((i2, g2, d2))) = (device(low + half), device(low - half)) else {
             return Err(format!("the switching pair leaves the table ({})", curve.label));
         };
         if (i1 + i2 - tail_ua).abs() > 1e-6 * tail_ua {
             return Err(format!("the switching pair cannot carry {tail_ua} uA inside the table ({})", curve.label));
         }
-        let share = (g1 * i1) / (g1 * i1 + g2 * i2);
+        let share = g1 / (g1 + g2);
         fundamental += (2.0 * share - 1.0) * theta.sin();
+        let conductance = g1 + g2 + d1 + d2;
+        output += 2.0 * (d1 * g2 + d2 * g1 + 2.0 * d1 * d2) / conductance;
+        source += conductance;
     }
-    fundamental *= 2.0 / PHASES as f64;
-    Ok(fundamental / (4.0 / PI))
+    let phases = PHASES as f64;
+    Ok(Commutation {
+        steering: fundamental * 2.0 / phases / (4.0 / PI),
+        output_s: output / phases * 1e-6,
+        source_s: source / phases * 1e-6,
+    })
 }
 
 /// 1 / (1 + gm R_deg / 2), each side of the pair seeing half of the resistor between the sources
@@ -53,9 +80,12 @@ pub fn degeneration_factor(gm_s: f64, degeneration_ohm: f64) -> f64 {
     1.0 / (1.0 + gm_s * degeneration_ohm / 2.0)
 }
 
-/// Share of the RF current that enters the on-switch rather than the capacitance of node A
-pub fn node_factor(frequency_hz: f64, node_f: f64, switch_gm_s: f64) -> f64 {
-    1.0 / (1.0 + (2.0 * PI * frequency_hz * node_f / switch_gm_s).powi(2)).sqrt()
+/// Share of the RF current that enters the quad at its sources rather than the capacitance of node
+/// A or the pair's own output conductance, |g_s / (g_s + g_ds + j w C)|
+pub fn node_factor(frequency_hz: f64, node_f: f64, source_s: f64, pair_gds_s: f64) -> f64 {
+    let real = source_s + pair_gds_s;
+    let imaginary = 2.0 * PI * frequency_hz * node_f;
+    source_s / real.hypot(imaginary)
 }
 
 /// Capacitive divider from a coupling capacitor into a capacitive node
@@ -63,9 +93,29 @@ pub fn divider(coupling_f: f64, node_f: f64) -> f64 {
     coupling_f / (coupling_f + node_f)
 }
 
-/// Magnitude of a single real pole
-pub fn pole(frequency_hz: f64, pole_hz: f64) -> f64 {
-    1.0 / (1.0 + (frequency_hz / pole_hz).powi(2)).sqrt()
+/// |Z_IF| / R_L at the IF nodes, on the IF current difference: the loads, C_F across them, the quad's
+/// own output conductance and each side's port network, the coupling capacitor into the locked
+/// load r || c. 1 / Z_IF = 1 / R_L + j w 2 C_F + Y_quad + 1 / Z_port.
+pub fn if_load_factor(
+    frequency_hz: f64,
+    load_ohm: f64,
+    filter_f: f64,
+    output_s: f64,
+    port: Option<(f64, f64, f64)>,
+) -> f64 {
+    let w = 2.0 * PI * frequency_hz;
+    let (mut real, mut imaginary) = (1.0 / load_ohm + output_s, w * 2.0 * filter_f);
+    if let Some((coupling_f, port_ohm, port_f)) = port {
+        let denominator = 1.0 + (w * port_ohm * port_f).powi(2);
+        let side = (
+            port_ohm / denominator,
+            -w * port_ohm * port_ohm * port_f / denominator - 1.0 / (w * coupling_f),
+        );
+        let magnitude = side.0 * side.0 + side.1 * side.1;
+        real += side.0 / magnitude;
+        imaginary -= side.1 / magnitude;
+    }
+    1.0 / (load_ohm * real.hypot(imaginary))
 }
 
 /// The IF coupling capacitor into the load r || c, |Z_L / (Z_L + 1 / (j w C_c))|

@@ -66,13 +66,7 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
         .map(|corner| predict::corner(&design, &table, &sized, corner))
         .collect::<Result<Vec<Prediction>, _>>()?;
     let tt = predictions.iter().find(|p| p.corner.name == "tt").unwrap();
-    let cold = coldest_slow(&predictions).ok_or_else(|| {
-        SizerError::input(
-            &design.limits,
-            "corner",
-            "no ss corner, at which headroom is held",
-        )
-    })?;
+    let least = report::least_headroom(&predictions).unwrap();
     let hottest = predictions
         .iter()
         .max_by(|a, b| {
@@ -109,13 +103,16 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
         limits: &limits,
         predictions: &predictions,
         tt,
-        cold,
         offset: &offset,
         area_um2,
     })?;
 
     // SIZING FILE
-    let mut predictions_json = report::predictions(tt, &sized, &offset, cold);
+    let quad_alone = [sized.quad.fingers / 2, sized.quad.fingers, 2 * sized.quad.fingers]
+        .into_iter()
+        .map(|fingers| predict::quad_alone(&table, &sized, tt, fingers))
+        .collect::<Result<Vec<_>, _>>()?;
+    let mut predictions_json = report::predictions(tt, &sized, &offset, least, &quad_alone);
     predictions_json["area"] = json!({
         "arrays_um2": report::round(array_area_um2),
         "devices_um2": report::round(device_area_um2),
@@ -158,21 +155,7 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
 
     Ok(Outcome {
         path: target,
-        summary: report::summary(&rows, &predictions, &offset, cold),
+        summary: report::summary(&rows, &predictions, &offset),
         warnings,
     })
-}
-
-/// The slow corner at the lowest temperature among the locked ones
-fn coldest_slow(predictions: &[Prediction]) -> Option<&Prediction> {
-    predictions
-        .iter()
-        .filter(|p| p.corner.locked && p.corner.condition.process == "ss")
-        .min_by(|a, b| {
-            a.corner
-                .condition
-                .temp_c
-                .partial_cmp(&b.corner.condition.temp_c)
-                .unwrap()
-        })
 }

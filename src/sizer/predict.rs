@@ -5,7 +5,7 @@ use std::f64::consts::{PI, SQRT_2};
 use super::bias::{self, Branches, OperatingPoint, Start, Widths};
 use super::design::Sizing;
 use super::error::SizerError;
-use super::formulas::{self, ResistorModel};
+use super::formulas::{self, Commutation, ResistorModel};
 use super::inputs::{Corner, Design};
 use super::table::{DeviceTable, Lookup, Passive};
 
@@ -16,7 +16,8 @@ pub struct Tone {
     pub if_hz: f64,
     pub node: f64,
     pub rf_divider: f64,
-    pub pole: f64,
+    /// |Z_IF| / R_L with the filter, the quad's output conductance and the port network
+    pub if_load: f64,
     pub coupling: f64,
     pub gain_int_db: f64,
     pub gain_db: f64,
@@ -30,45 +31,67 @@ pub struct Headroom {
     pub margin_v: f64,
 }
 
+/// Figures that follow from one operating point of a corner
+#[derive(Debug, Clone)]
+pub struct Stage {
+    pub load_ohm: f64,
+    pub degeneration_ohm: f64,
+    pub pair_density: f64,
+    pub pair_gm_over_id: f64,
+    pub pair_gm_over_gds: f64,
+    pub pair_gm_s: f64,
+    pub pair_gds_s: f64,
+    pub quad_density: f64,
+    pub quad_gm_over_id: f64,
+    pub quad_gm_s: f64,
+    pub pair_cgs_ff: f64,
+    pub pair_cgd_ff: f64,
+    pub quad_cgs_ff: f64,
+    pub quad_cgd_ff: f64,
+    pub lo_gate_vpk: f64,
+    pub lo_input_ff: f64,
+    pub lo_port_ff: f64,
+    pub lo_drive_ma: f64,
+    pub commutation: Commutation,
+    pub degeneration: f64,
+    pub node_ff: f64,
+    pub rf_input_ff: f64,
+    pub tones: Vec<Tone>,
+    pub gain_int_db: f64,
+    pub gain_db: f64,
+    pub if_vpk_diff_mv: f64,
+    pub headroom: Vec<Headroom>,
+}
+
+impl Stage {
+    pub fn least_headroom(&self) -> &Headroom {
+        self.headroom
+            .iter()
+            .min_by(|a, b| a.margin_v.total_cmp(&b.margin_v))
+            .expect("every stage holds its devices' headroom")
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Prediction {
     pub corner: Corner,
     pub point: OperatingPoint,
     /// the same corner with the card's body coefficient, which ngspice does not apply
     pub point_with_coefficient: OperatingPoint,
-    pub load_ohm: f64,
-    pub degeneration_ohm: f64,
-    pub pair_density: f64,
-    pub pair_gm_over_id: f64,
-    pub pair_gm_s: f64,
-    pub quad_density: f64,
-    pub quad_gm_over_id: f64,
-    pub quad_gm_s: f64,
-    pub lo_gate_vpk: f64,
-    pub efficiency: f64,
-    pub degeneration: f64,
-    pub pair_cgs_ff: f64,
+    /// at the corner as ngspice simulates it
+    pub plain: Stage,
+    /// with the card's body coefficient
+    pub heated: Stage,
     pub pair_cgs_formula_ff: f64,
-    pub pair_cgd_ff: f64,
-    pub quad_cgs_ff: f64,
+    pub pair_cgd_formula_ff: f64,
     pub quad_cgs_formula_ff: f64,
-    pub quad_cgd_ff: f64,
-    pub node_ff: f64,
-    pub rf_input_ff: f64,
-    pub lo_input_ff: f64,
-    pub lo_port_ff: f64,
-    pub lo_drive_ma: f64,
+    pub quad_cgd_formula_ff: f64,
     /// IF coupling capacitor at the corner's passives
     pub if_coupling_pf: f64,
-    pub tones: Vec<Tone>,
-    pub gain_int_db: f64,
-    pub gain_db: f64,
     pub rf_vpk_diff_mv: f64,
-    pub if_vpk_diff_mv: f64,
     pub current_difference: f64,
     pub lo_if_mv: f64,
     pub isolation_db: f64,
-    pub headroom: Vec<Headroom>,
 }
 
 impl Prediction {
@@ -79,6 +102,39 @@ impl Prediction {
     pub fn supply_with_coefficient_ma(&self) -> f64 {
         self.point_with_coefficient.supply_a * 1e3
     }
+
+    /// The lower gain of the corner, with and without the card's coefficient
+    pub fn least_gain_db(&self) -> f64 {
+        self.plain.gain_db.min(self.heated.gain_db)
+    }
+
+    /// The least headroom of the corner, with and without the card's coefficient, and which it is
+    pub fn least_headroom(&self) -> (&Headroom, bool) {
+        let (plain, heated) = (self.plain.least_headroom(), self.heated.least_headroom());
+        if heated.margin_v < plain.margin_v {
+            (heated, true)
+        } else {
+            (plain, false)
+        }
+    }
+}
+
+/// The commutation of the quad alone at one width, as the quad-alone deck holds it: gate bias VLOB
+/// and the locked LO through the coupling capacitors, ideal sources of the tail and RF currents into
+/// each common source, and the loads with C_F across them as the only IF network.
+#[derive(Debug, Clone)]
+pub struct QuadAlone {
+    pub quad_width_um: f64,
+    pub fingers: usize,
+    pub node_a_v: f64,
+    pub lo_gate_vpk: f64,
+    pub commutation: Commutation,
+    /// v_diff / (i_p - i_n) of the load network at the IF
+    pub load_network_ohm: f64,
+    pub node_ff: f64,
+    /// share of the RF current that reaches the switches rather than the capacitance of node A
+    pub node: f64,
+    pub efficiency: f64,
 }
 
 pub fn widths(sizing: &Sizing) -> Widths {
@@ -112,40 +168,48 @@ pub fn branches(
     }
 }
 
-pub fn corner(
-    design: &Design,
-    table: &DeviceTable,
-    sizing: &Sizing,
-    corner: &Corner,
-) -> Result<Prediction, SizerError> {
-    let lookup = table.corner(corner.condition.clone());
+/// The LO amplitude at the quad's gates, the port's load and its drive current. The gate load takes
+/// the book's Cgs and Cgd of each of the two devices on a gate net.
+fn lo_port(corner: &Corner, lo_coupling_f: f64, lo_input_ff: f64) -> (f64, f64, f64) {
+    let input_f = lo_input_ff * 1e-15;
+    let lo_gate_vpk = corner.params.lo_vpk_diff * formulas::divider(lo_coupling_f, input_f);
+    let port_f = lo_coupling_f * input_f / (lo_coupling_f + input_f);
+    let drive_ma = 2.0 * PI * corner.params.f_lo * port_f * corner.params.lo_vpk_diff / 2.0 * 1e3;
+    (lo_gate_vpk, port_f * 1e15, drive_ma)
+}
+
+struct Context<'a> {
+    table: &'a DeviceTable,
+    lookup: &'a dyn Lookup,
+    sizing: &'a Sizing,
+    corner: &'a Corner,
+    widths: Widths,
+    lo_input_ff: f64,
+}
+
+fn stage(
+    context: &Context,
+    point: &OperatingPoint,
+    temp_c: Option<f64>,
+) -> Result<Stage, SizerError> {
+    let Context {
+        table,
+        lookup,
+        sizing,
+        corner,
+        widths,
+        lo_input_ff,
+    } = context;
     let resistors = ResistorModel {
         section: &table.res_xhigh_po,
     };
     let mim = &table.cap_mim_m3_1;
-    let start = Start {
-        tail_drain_v: design.levels.tail_drain_v,
-        node_a_v: design.levels.node_a_v,
-    };
-    let widths = widths(sizing);
     let label = |error: SizerError| SizerError::model(format!("corner {}: {error}", corner.name));
-
-    // CURRENTS
-    let passives = branches(sizing, &resistors, corner.res, None);
-    let point = bias::solve(&lookup, &widths, &passives, corner.vdd, start).map_err(label)?;
-    let heated = branches(
-        sizing,
-        &resistors,
-        corner.res,
-        Some(corner.condition.temp_c),
-    );
-    let point_with_coefficient =
-        bias::solve(&lookup, &widths, &heated, corner.vdd, start).map_err(label)?;
 
     // DEVICES AT THE OPERATING POINT
     let tail_a = point.tail_a;
-    let load_ohm = passives.load;
-    let degeneration_ohm = sizing.degeneration.ohm(&resistors, corner.res, None);
+    let load_ohm = sizing.load.ohm(&resistors, corner.res, temp_c);
+    let degeneration_ohm = sizing.degeneration.ohm(&resistors, corner.res, temp_c);
     let pair_density = tail_a * 1e6 / widths.pair_um;
     let pair = lookup
         .curve(widths.pair_length_um, point.sa, point.a - point.sa)
@@ -158,66 +222,48 @@ pub fn corner(
         .map_err(label)?;
     let quad = quad_curve.at(quad_density).map_err(label)?;
     let pair_gm_s = pair.gm_over_id * tail_a;
+    let pair_gds_s = pair_gm_s / pair.gm_over_gds;
     let quad_gm_s = quad.gm_over_id * tail_a;
 
-    let pair_length = table.length(widths.pair_length_um)?;
-    let quad_length = table.length(widths.quad_length_um)?;
+    // LO PATH
+    let lo_coupling_f = sizing.lo_coupling.farad(mim, corner.cap);
+    let (lo_gate_vpk, lo_port_ff, lo_drive_ma) = lo_port(corner, lo_coupling_f, *lo_input_ff);
+
+    // GAIN
+    let commutation = formulas::commutation(&quad_curve, widths.quad_um, tail_a * 1e6, lo_gate_vpk)
+        .map_err(|what| SizerError::model(format!("{what} at {}", corner.name)))?;
+    let degeneration = formulas::degeneration_factor(pair_gm_s, degeneration_ohm);
     let pair_cgs_ff = pair.cgs_ff_per_um * widths.pair_um;
     let pair_cgd_ff = pair.cgd_ff_per_um * widths.pair_um;
     let quad_cgs_ff = quad.cgs_ff_per_um * widths.quad_um;
     let quad_cgd_ff = quad.cgd_ff_per_um * widths.quad_um;
-    let pair_cgs_formula_ff = formulas::gate_source_ff(
-        pair_length.cgc_ff_per_um2,
-        pair_length.cov_ff_per_um,
-        widths.pair_um,
-        widths.pair_length_um,
-    );
-    let quad_cgs_formula_ff = formulas::gate_source_ff(
-        quad_length.cgc_ff_per_um2,
-        quad_length.cov_ff_per_um,
-        widths.quad_um,
-        widths.quad_length_um,
-    );
-
-    // LO PATH
-    let lo_coupling_f = sizing.lo_coupling.farad(mim, corner.cap);
-    let lo_input_ff = 2.0 * (quad_cgs_ff + quad_cgd_ff);
-    let lo_gate_vpk =
-        corner.params.lo_vpk_diff * formulas::divider(lo_coupling_f, lo_input_ff * 1e-15);
-    let lo_port_f = lo_coupling_f * lo_input_ff * 1e-15 / (lo_coupling_f + lo_input_ff * 1e-15);
-    let lo_drive_ma =
-        2.0 * PI * corner.params.f_lo * lo_port_f * corner.params.lo_vpk_diff / 2.0 * 1e3;
-
-    // GAIN
-    let efficiency = formulas::steering_efficiency(&quad_curve, widths.quad_um, tail_a * 1e6, lo_gate_vpk)
-        .map_err(|what| SizerError::model(format!("{what} at {}", corner.name)))?;
-    let degeneration = formulas::degeneration_factor(pair_gm_s, degeneration_ohm);
     let node_ff = 2.0 * quad_cgs_ff + pair_cgd_ff;
     let rf_input_ff = pair_cgs_ff + pair_cgd_ff * (1.0 + pair_gm_s / quad_gm_s);
     let rf_coupling_f = sizing.rf_coupling.farad(mim, corner.cap);
     let filter_f = sizing.if_filter.farad(mim, corner.cap);
     let coupling_f = sizing.if_coupling.farad(mim, corner.cap);
-    let filter_pole_hz = 1.0 / (2.0 * PI * 2.0 * load_ohm * filter_f);
     let params = &corner.params;
+    let port = Some((coupling_f, params.r_if_load, params.c_if_load));
     let mut tones = Vec::new();
     for rf_hz in [params.f_rf1, params.f_rf2] {
         let if_hz = (rf_hz - params.f_lo).abs();
-        let node = formulas::node_factor(rf_hz, node_ff * 1e-15, quad_gm_s);
+        let node = formulas::node_factor(rf_hz, node_ff * 1e-15, commutation.source_s, pair_gds_s);
         let rf_divider = formulas::divider(rf_coupling_f, rf_input_ff * 1e-15);
-        let pole = formulas::pole(if_hz, filter_pole_hz);
+        let if_load =
+            formulas::if_load_factor(if_hz, load_ohm, filter_f, commutation.output_s, port);
         let coupling = formulas::coupling(if_hz, coupling_f, params.r_if_load, params.c_if_load);
         let internal = formulas::conversion_gain(
             pair_gm_s,
             load_ohm,
-            efficiency,
-            &[degeneration, node, rf_divider, pole],
+            commutation.steering,
+            &[degeneration, node, rf_divider, if_load],
         );
         tones.push(Tone {
             rf_hz,
             if_hz,
             node,
             rf_divider,
-            pole,
+            if_load,
             coupling,
             gain_int_db: formulas::decibels(internal),
             gain_db: formulas::decibels(internal * coupling),
@@ -225,30 +271,7 @@ pub fn corner(
     }
     let gain_int_db = tones.iter().map(|tone| tone.gain_int_db).sum::<f64>() / tones.len() as f64;
     let gain_db = tones.iter().map(|tone| tone.gain_db).sum::<f64>() / tones.len() as f64;
-    let rf_vpk_diff_mv = formulas::tone_vpk_diff(params.rf_tone_dbm) * 1e3;
-    let if_vpk_diff_mv = rf_vpk_diff_mv * 10f64.powf(gain_db / 20.0);
-
-    // ISOLATION
-    // Current difference of A and B from the pair's and the tails' thresholds, at the corner's gm/Id.
-    let tail_point = lookup
-        .curve(widths.tail_length_um, 0.0, point.sa)
-        .map_err(label)?
-        .at(tail_a * 1e6 / widths.tail_um)
-        .map_err(label)?;
-    let figures = &sizing.figures;
-    let pair_sigma_v =
-        figures.pair_threshold_mv_um * 1e-3 / (widths.pair_um * widths.pair_length_um).sqrt();
-    let tail_sigma_v =
-        figures.tail_threshold_mv_um * 1e-3 / (widths.tail_um * widths.tail_length_um).sqrt();
-    let current_difference = design.budget.isolation_sigma
-        * formulas::sum_in_power(&[
-            pair.gm_over_id * pair_sigma_v * SQRT_2,
-            tail_point.gm_over_id * tail_sigma_v * SQRT_2,
-        ]);
-    let impedance = formulas::filter_impedance_ohm(params.f_lo, load_ohm, filter_f)
-        * formulas::coupling(params.f_lo, coupling_f, params.r_if_load, params.c_if_load);
-    let lo_if_v = formulas::lo_feedthrough_v(current_difference, tail_a, impedance);
-    let isolation_db = formulas::decibels(params.lo_vpk_diff / lo_if_v);
+    let if_vpk_diff_mv = formulas::tone_vpk_diff(params.rf_tone_dbm) * 1e3 * 10f64.powf(gain_db / 20.0);
 
     // HEADROOM
     // The on-switch carries the whole tail with its gate at the LO peak, which lifts A above its
@@ -257,11 +280,15 @@ pub fn corner(
     let full = tail_a * 1e6 / widths.quad_um;
     let switch = quad_curve.at(full).map_err(label)?;
     let peak_a = point.a + lo_gate_vpk / 2.0 - (switch.vgs_v - quad.vgs_v);
-    let reference_density = point.reference_a * 1e6 / widths.reference_um;
+    let tail_point = lookup
+        .curve(widths.tail_length_um, 0.0, point.sa)
+        .map_err(label)?
+        .at(tail_a * 1e6 / widths.tail_um)
+        .map_err(label)?;
     let reference = lookup
         .curve(widths.tail_length_um, 0.0, point.nd)
         .map_err(label)?
-        .at(reference_density)
+        .at(point.reference_a * 1e6 / widths.reference_um)
         .map_err(label)?;
     let cascode = lookup
         .curve(widths.pair_length_um, point.nd, point.vtail - point.nd)
@@ -294,41 +321,203 @@ pub fn corner(
         entry("MLB", point.vlob - point.nq, lo_replica.vdsat_v),
     ];
 
-    Ok(Prediction {
-        corner: corner.clone(),
-        point,
-        point_with_coefficient,
+    Ok(Stage {
         load_ohm,
         degeneration_ohm,
         pair_density,
         pair_gm_over_id: pair.gm_over_id,
+        pair_gm_over_gds: pair.gm_over_gds,
         pair_gm_s,
+        pair_gds_s,
         quad_density,
         quad_gm_over_id: quad.gm_over_id,
         quad_gm_s,
-        lo_gate_vpk,
-        efficiency,
-        degeneration,
         pair_cgs_ff,
-        pair_cgs_formula_ff,
         pair_cgd_ff,
         quad_cgs_ff,
-        quad_cgs_formula_ff,
         quad_cgd_ff,
+        lo_gate_vpk,
+        lo_input_ff: *lo_input_ff,
+        lo_port_ff,
+        lo_drive_ma,
+        commutation,
+        degeneration,
         node_ff,
         rf_input_ff,
-        lo_input_ff,
-        lo_port_ff: lo_port_f * 1e15,
-        lo_drive_ma,
-        if_coupling_pf: coupling_f * 1e12,
         tones,
         gain_int_db,
         gain_db,
-        rf_vpk_diff_mv,
         if_vpk_diff_mv,
+        headroom,
+    })
+}
+
+/// The book's gate capacitances of one device: Cgs = 2 Cgc / 3 + Cov and Cgd = Cov, in fF
+fn book_capacitances(table: &DeviceTable, width_um: f64, length_um: f64) -> Result<(f64, f64), SizerError> {
+    let length = table.length(length_um)?;
+    Ok((
+        formulas::gate_source_ff(length.cgc_ff_per_um2, length.cov_ff_per_um, width_um, length_um),
+        formulas::gate_drain_ff(length.cov_ff_per_um, width_um),
+    ))
+}
+
+/// 2 (Cgs + Cgd) of the book on each LO gate net, which drives two quad devices
+pub fn lo_input_ff(table: &DeviceTable, quad_um: f64, quad_length_um: f64) -> Result<f64, SizerError> {
+    let (cgs, cgd) = book_capacitances(table, quad_um, quad_length_um)?;
+    Ok(2.0 * (cgs + cgd))
+}
+
+pub fn corner(
+    design: &Design,
+    table: &DeviceTable,
+    sizing: &Sizing,
+    corner: &Corner,
+) -> Result<Prediction, SizerError> {
+    let lookup = table.corner(corner.condition.clone());
+    let resistors = ResistorModel {
+        section: &table.res_xhigh_po,
+    };
+    let mim = &table.cap_mim_m3_1;
+    let start = Start {
+        tail_drain_v: design.levels.tail_drain_v,
+        node_a_v: design.levels.node_a_v,
+    };
+    let widths = widths(sizing);
+    let label = |error: SizerError| SizerError::model(format!("corner {}: {error}", corner.name));
+
+    // CURRENTS
+    let passives = branches(sizing, &resistors, corner.res, None);
+    let point = bias::solve(&lookup, &widths, &passives, corner.vdd, start).map_err(label)?;
+    let heated_passives = branches(
+        sizing,
+        &resistors,
+        corner.res,
+        Some(corner.condition.temp_c),
+    );
+    let point_with_coefficient =
+        bias::solve(&lookup, &widths, &heated_passives, corner.vdd, start).map_err(label)?;
+
+    // BOOK CAPACITANCES
+    let (pair_cgs_formula_ff, pair_cgd_formula_ff) =
+        book_capacitances(table, widths.pair_um, widths.pair_length_um)?;
+    let (quad_cgs_formula_ff, quad_cgd_formula_ff) =
+        book_capacitances(table, widths.quad_um, widths.quad_length_um)?;
+
+    // BOTH OPERATING POINTS
+    let context = Context {
+        table,
+        lookup: &lookup,
+        sizing,
+        corner,
+        widths: widths.clone(),
+        lo_input_ff: 2.0 * (quad_cgs_formula_ff + quad_cgd_formula_ff),
+    };
+    let plain = stage(&context, &point, None)?;
+    let heated = stage(&context, &point_with_coefficient, Some(corner.condition.temp_c))?;
+
+    // ISOLATION
+    // Current difference of A and B from the pair's and the tails' thresholds, at the corner's gm/Id.
+    let tail_a = point.tail_a;
+    let tail_point = lookup
+        .curve(widths.tail_length_um, 0.0, point.sa)
+        .map_err(label)?
+        .at(tail_a * 1e6 / widths.tail_um)
+        .map_err(label)?;
+    let figures = &sizing.figures;
+    let pair_sigma_v =
+        figures.pair_threshold_mv_um * 1e-3 / (widths.pair_um * widths.pair_length_um).sqrt();
+    let tail_sigma_v =
+        figures.tail_threshold_mv_um * 1e-3 / (widths.tail_um * widths.tail_length_um).sqrt();
+    let current_difference = design.budget.isolation_sigma
+        * formulas::sum_in_power(&[
+            plain.pair_gm_over_id * pair_sigma_v * SQRT_2,
+            tail_point.gm_over_id * tail_sigma_v * SQRT_2,
+        ]);
+    let params = &corner.params;
+    let filter_f = sizing.if_filter.farad(mim, corner.cap);
+    let coupling_f = sizing.if_coupling.farad(mim, corner.cap);
+    let impedance = formulas::filter_impedance_ohm(params.f_lo, plain.load_ohm, filter_f)
+        * formulas::coupling(params.f_lo, coupling_f, params.r_if_load, params.c_if_load);
+    let lo_if_v = formulas::lo_feedthrough_v(current_difference, tail_a, impedance);
+    let isolation_db = formulas::decibels(params.lo_vpk_diff / lo_if_v);
+
+    Ok(Prediction {
+        corner: corner.clone(),
+        point,
+        point_with_coefficient,
+        plain,
+        heated,
+        pair_cgs_formula_ff,
+        pair_cgd_formula_ff,
+        quad_cgs_formula_ff,
+        quad_cgd_formula_ff,
+        if_coupling_pf: coupling_f * 1e12,
+        rf_vpk_diff_mv: formulas::tone_vpk_diff(params.rf_tone_dbm) * 1e3,
         current_difference,
         lo_if_mv: lo_if_v * 1e3,
         isolation_db,
-        headroom,
+    })
+}
+
+/// The quad alone at tt at a width of its own, with the sized gate bias VLOB
+pub fn quad_alone(
+    table: &DeviceTable,
+    sizing: &Sizing,
+    tt: &Prediction,
+    fingers: usize,
+) -> Result<QuadAlone, SizerError> {
+    let corner = &tt.corner;
+    let lookup = table.corner(corner.condition.clone());
+    let mim = &table.cap_mim_m3_1;
+    let quad_um = fingers as f64 * sizing.quad.finger_width_um;
+    let length_um = sizing.quad.length_um;
+    let tail_a = tt.point.tail_a;
+    let if_int = tt.point.if_int;
+    let vlob = tt.point.vlob;
+    let density = tail_a / 2.0 * 1e6 / quad_um;
+
+    // NODE A UNDER THE FIXED GATE BIAS
+    let mut node_a_v = tt.point.a;
+    for _ in 0..50 {
+        let vgs = lookup
+            .curve(length_um, node_a_v, if_int - node_a_v)?
+            .at(density)?
+            .vgs_v;
+        let next = vlob - vgs;
+        let settled = (next - node_a_v).abs() < 1e-9;
+        node_a_v = next;
+        if settled {
+            break;
+        }
+    }
+    let curve = lookup.curve(length_um, node_a_v, if_int - node_a_v)?;
+    let balanced = curve.at(density)?;
+
+    // COMMUTATION INTO THE LOAD NETWORK
+    let lo_coupling_f = sizing.lo_coupling.farad(mim, corner.cap);
+    let (lo_gate_vpk, _, _) = lo_port(corner, lo_coupling_f, lo_input_ff(table, quad_um, length_um)?);
+    let commutation = formulas::commutation(&curve, quad_um, tail_a * 1e6, lo_gate_vpk)
+        .map_err(SizerError::model)?;
+    let params = &corner.params;
+    let if_hz = (params.f_rf1 - params.f_lo).abs();
+    let filter_f = sizing.if_filter.farad(mim, corner.cap);
+    let load_ohm = tt.plain.load_ohm;
+    let load_network_ohm = load_ohm * formulas::if_load_factor(if_hz, load_ohm, filter_f, 0.0, None);
+    let with_quad = formulas::if_load_factor(if_hz, load_ohm, filter_f, commutation.output_s, None);
+    let without_quad = load_network_ohm / load_ohm;
+
+    // The ideal sources into A and B carry no capacitance, so node A holds the two switches' Cgs only.
+    let node_ff = 2.0 * balanced.cgs_ff_per_um * quad_um;
+    let node = formulas::node_factor(params.f_rf1, node_ff * 1e-15, commutation.source_s, 0.0);
+    Ok(QuadAlone {
+        quad_width_um: quad_um,
+        fingers,
+        node_a_v,
+        lo_gate_vpk,
+        commutation,
+        load_network_ohm,
+        node_ff,
+        node,
+        efficiency: commutation.steering * node * with_quad / without_quad,
     })
 }

@@ -8,7 +8,7 @@ use super::design::{Cap, Fet, Res, Sizing, CAPACITOR};
 use super::error::{figure, SizerError};
 use super::formulas::{self, ResistorModel};
 use super::inputs::{Design, Limits, Spec};
-use super::predict::{Headroom, Prediction};
+use super::predict::{Headroom, Prediction, QuadAlone, Stage};
 use super::table::{DeviceTable, Passive};
 use crate::process::sky130;
 
@@ -183,7 +183,7 @@ pub fn passives(sizing: &Sizing, table: &DeviceTable, design: &Design, tt: &Pred
         "if_filter": {
             "capacitance_pf": pf(&sizing.if_filter),
             "target_pf": round(sizing.figures.filter_target_pf),
-            "pole_mhz": round(1.0 / (2.0 * std::f64::consts::PI * 2.0 * tt.load_ohm * filter_f) * 1e-6),
+            "pole_mhz": round(1.0 / (2.0 * std::f64::consts::PI * 2.0 * tt.plain.load_ohm * filter_f) * 1e-6),
             "design_pole_mhz": design.capacitors.if_pole_mhz,
         },
         "loads": {
@@ -198,7 +198,8 @@ pub fn passives(sizing: &Sizing, table: &DeviceTable, design: &Design, tt: &Pred
     })
 }
 
-pub fn bias(point: &Prediction, sizing: &Sizing) -> Value {
+/// Node voltages and branch currents of a corner as ngspice simulates it
+fn operating(point: &Prediction) -> Value {
     let p = &point.point;
     json!({
         "corner": point.corner.name,
@@ -214,18 +215,23 @@ pub fn bias(point: &Prediction, sizing: &Sizing) -> Value {
             "lo_replica": round(p.lo_replica_a * 1e3),
             "supply": round(p.supply_a * 1e3),
         },
-        "sizing": {
-            "reference_ma": round(sizing.figures.reference_a * 1e3),
-            "reference_vgs_v": round(sizing.figures.reference_vgs),
-            "rf_replica_ma": round(sizing.figures.rf_replica_a * 1e3),
-            "lo_replica_ma": round(sizing.figures.lo_replica_a * 1e3),
-            "VRFB": round(sizing.figures.vrfb),
-            "VLOB": round(sizing.figures.vlob),
-            "pair_density_ua_per_um": round(sizing.figures.pair_density),
-            "pair_density_target_ua_per_um": round(sizing.figures.pair_density_target),
-            "cascode_density_error": round(sizing.figures.cascode_density_error),
-        },
     })
+}
+
+pub fn bias(point: &Prediction, sizing: &Sizing) -> Value {
+    let mut value = operating(point);
+    value["sizing"] = json!({
+        "reference_ma": round(sizing.figures.reference_a * 1e3),
+        "reference_vgs_v": round(sizing.figures.reference_vgs),
+        "rf_replica_ma": round(sizing.figures.rf_replica_a * 1e3),
+        "lo_replica_ma": round(sizing.figures.lo_replica_a * 1e3),
+        "VRFB": round(sizing.figures.vrfb),
+        "VLOB": round(sizing.figures.vlob),
+        "pair_density_ua_per_um": round(sizing.figures.pair_density),
+        "pair_density_target_ua_per_um": round(sizing.figures.pair_density_target),
+        "cascode_density_error": round(sizing.figures.cascode_density_error),
+    });
+    value
 }
 
 fn headroom_table(entries: &[Headroom]) -> Value {
@@ -239,50 +245,68 @@ fn headroom_table(entries: &[Headroom]) -> Value {
     )
 }
 
+fn stage(stage: &Stage) -> Value {
+    let tones: Vec<Value> = stage
+        .tones
+        .iter()
+        .map(|tone| {
+            json!({
+                "if_mhz": round(tone.if_hz * 1e-6), "node": round(tone.node), "rf_divider": round(tone.rf_divider),
+                "if_load": round(tone.if_load), "if_coupling": round(tone.coupling),
+                "gain_int_db": round(tone.gain_int_db), "gain_db": round(tone.gain_db),
+            })
+        })
+        .collect();
+    json!({
+        "load_ohm": round(stage.load_ohm),
+        "degeneration_ohm": round(stage.degeneration_ohm),
+        "gm_pair_ms": round(stage.pair_gm_s * 1e3),
+        "gds_pair_ms": round(stage.pair_gds_s * 1e3),
+        "gm_over_id": round(stage.pair_gm_over_id),
+        "quad_gm_over_id": round(stage.quad_gm_over_id),
+        "lo_gate_vpk": round(stage.lo_gate_vpk),
+        "steering": round(stage.commutation.steering),
+        "quad_output_us": round(stage.commutation.output_s * 1e6),
+        "quad_source_ms": round(stage.commutation.source_s * 1e3),
+        "d_deg": round(stage.degeneration),
+        "tones": tones,
+        "gain_int_db": round(stage.gain_int_db),
+        "gain_db": round(stage.gain_db),
+        "headroom_v": round(stage.least_headroom().margin_v),
+        "headroom": headroom_table(&stage.headroom),
+    })
+}
+
 pub fn corners(predictions: &[Prediction]) -> Value {
     Value::Array(
         predictions
             .iter()
             .map(|p| {
-                let tones: Vec<Value> = p
-                    .tones
-                    .iter()
-                    .map(|tone| {
-                        json!({
-                            "if_mhz": round(tone.if_hz * 1e-6), "node": round(tone.node), "rf_divider": round(tone.rf_divider),
-                            "if_pole": round(tone.pole), "if_coupling": round(tone.coupling),
-                            "gain_int_db": round(tone.gain_int_db), "gain_db": round(tone.gain_db),
-                        })
-                    })
-                    .collect();
+                let plain = &p.plain;
                 json!({
                     "name": p.corner.name,
                     "process": p.corner.condition.process,
                     "temp_c": p.corner.condition.temp_c,
                     "vdd": p.corner.vdd,
                     "locked": p.corner.locked,
-                    "reference_ma": round(p.point.reference_a * 1e3),
-                    "tail_ma": round(p.point.tail_a * 1e3),
-                    "rf_replica_ma": round(p.point.rf_replica_a * 1e3),
-                    "lo_replica_ma": round(p.point.lo_replica_a * 1e3),
-                    "supply_ma": round(p.supply_ma()),
                     "supply_with_card_coefficient_ma": round(p.supply_with_coefficient_ma()),
                     "tail_with_card_coefficient_ma": round(p.point_with_coefficient.tail_a * 1e3),
-                    "load_ohm": round(p.load_ohm),
-                    "degeneration_ohm": round(p.degeneration_ohm),
-                    "gm_ms": round(p.pair_gm_s * 1e3),
-                    "gm_over_id": round(p.pair_gm_over_id),
-                    "quad_gm_over_id": round(p.quad_gm_over_id),
-                    "lo_gate_vpk": round(p.lo_gate_vpk),
+                    "gm_pair_ms": round(plain.pair_gm_s * 1e3),
+                    "gm_quad_balanced_ms": round(plain.quad_gm_s / 2.0 * 1e3),
+                    "cgs_pair_ff": {"table": round(plain.pair_cgs_ff), "formula": round(p.pair_cgs_formula_ff)},
+                    "cgd_pair_ff": round(plain.pair_cgd_ff),
+                    "cgs_quad_ff": {"table": round(plain.quad_cgs_ff), "formula": round(p.quad_cgs_formula_ff)},
+                    "cgd_quad_ff": round(plain.quad_cgd_ff),
                     "if_coupling_pf": round(p.if_coupling_pf),
-                    "eta": round(p.efficiency),
-                    "d_deg": round(p.degeneration),
-                    "tones": tones,
-                    "gain_int_db": round(p.gain_int_db),
-                    "gain_db": round(p.gain_db),
+                    "load_ohm": round(plain.load_ohm),
+                    "gain_int_db": round(plain.gain_int_db),
+                    "gain_db": round(plain.gain_db),
+                    "gain_int_with_card_coefficient_db": round(p.heated.gain_int_db),
+                    "gain_with_card_coefficient_db": round(p.heated.gain_db),
                     "isolation_db": round(p.isolation_db),
-                    "headroom_v": round(p.headroom.iter().map(|entry| entry.margin_v).fold(f64::INFINITY, f64::min)),
-                    "headroom": headroom_table(&p.headroom),
+                    "bias": operating(p),
+                    "figures": stage(plain),
+                    "with_card_coefficient": stage(&p.heated),
                 })
             })
             .collect(),
@@ -308,25 +332,57 @@ impl Offset {
     }
 }
 
-pub fn predictions(tt: &Prediction, sizing: &Sizing, offset: &Offset, cold: &Prediction) -> Value {
+pub fn predictions(
+    tt: &Prediction,
+    sizing: &Sizing,
+    offset: &Offset,
+    least: &Prediction,
+    quad_alone: &[QuadAlone],
+) -> Value {
+    let plain = &tt.plain;
+    let (entry, heated) = least.least_headroom();
+    let headroom_corner = if heated {
+        format!("{} with the card's coefficient", least.corner.name)
+    } else {
+        least.corner.name.clone()
+    };
+    let devices = if heated { &least.heated.headroom } else { &least.plain.headroom };
     json!({
         "corner": tt.corner.name,
-        "gm_pair_ms": round(tt.pair_gm_s * 1e3),
-        "gm_quad_on_ms": round(tt.quad_gm_s * 1e3),
-        "gm_quad_balanced_ms": round(tt.quad_gm_over_id * tt.point.tail_a / 2.0 * 1e3),
-        "cgs_pair_ff": {"table": round(tt.pair_cgs_ff), "formula": round(tt.pair_cgs_formula_ff)},
-        "cgd_pair_ff": round(tt.pair_cgd_ff),
-        "cgs_quad_ff": {"table": round(tt.quad_cgs_ff), "formula": round(tt.quad_cgs_formula_ff)},
-        "cgd_quad_ff": round(tt.quad_cgd_ff),
-        "node_a_ff": round(tt.node_ff),
-        "rf_input_ff": round(tt.rf_input_ff),
-        "gain_db": round(tt.gain_db),
-        "gain_int_db": round(tt.gain_int_db),
+        "gm_pair_ms": round(plain.pair_gm_s * 1e3),
+        "gds_pair_ms": round(plain.pair_gds_s * 1e3),
+        "gm_quad_on_ms": round(plain.quad_gm_s * 1e3),
+        "gm_quad_balanced_ms": round(plain.quad_gm_s / 2.0 * 1e3),
+        "cgs_pair_ff": {"table": round(plain.pair_cgs_ff), "formula": round(tt.pair_cgs_formula_ff)},
+        "cgd_pair_ff": round(plain.pair_cgd_ff),
+        "cgs_quad_ff": {"table": round(plain.quad_cgs_ff), "formula": round(tt.quad_cgs_formula_ff)},
+        "cgd_quad_ff": round(plain.quad_cgd_ff),
+        "cgd_quad_formula_ff": round(tt.quad_cgd_formula_ff),
+        "node_a_ff": round(plain.node_ff),
+        "rf_input_ff": round(plain.rf_input_ff),
+        "steering": round(plain.commutation.steering),
+        "quad_output_us": round(plain.commutation.output_s * 1e6),
+        "quad_source_ms": round(plain.commutation.source_s * 1e3),
+        "gain_db": round(plain.gain_db),
+        "gain_int_db": round(plain.gain_int_db),
         "rf_tone_vpk_diff_mv": round(tt.rf_vpk_diff_mv),
-        "if_tone_vpk_diff_mv": round(tt.if_vpk_diff_mv),
-        "lo_gate_vpk": round(tt.lo_gate_vpk),
-        "lo_port_ff": round(tt.lo_port_ff),
-        "lo_drive_ma": round(tt.lo_drive_ma),
+        "if_tone_vpk_diff_mv": round(plain.if_vpk_diff_mv),
+        "lo_gate_vpk": round(plain.lo_gate_vpk),
+        "lo_input_ff": round(plain.lo_input_ff),
+        "lo_port_ff": round(plain.lo_port_ff),
+        "lo_drive_ma": round(plain.lo_drive_ma),
+        "commutation": quad_alone.iter().map(|quad| json!({
+            "quad_width_um": round(quad.quad_width_um),
+            "fingers": quad.fingers,
+            "node_a_v": round(quad.node_a_v),
+            "lo_gate_vpk": round(quad.lo_gate_vpk),
+            "steering": round(quad.commutation.steering),
+            "output_conductance_us": round(quad.commutation.output_s * 1e6),
+            "load_network_ohm": round(quad.load_network_ohm),
+            "node_a_ff": round(quad.node_ff),
+            "node": round(quad.node),
+            "efficiency": round(quad.efficiency),
+        })).collect::<Vec<Value>>(),
         "offset": {
             "load_sigma_mv": round(offset.load_mv),
             "quad_sigma_mv": round(offset.quad_mv),
@@ -343,7 +399,7 @@ pub fn predictions(tt: &Prediction, sizing: &Sizing, offset: &Offset, cold: &Pre
             "lo_if_mv": round(tt.lo_if_mv),
             "isolation_db": round(tt.isolation_db),
         },
-        "headroom": {"corner": cold.corner.name, "devices": headroom_table(&cold.headroom)},
+        "headroom": {"corner": headroom_corner, "least_device": entry.device, "devices": headroom_table(devices)},
     })
 }
 
@@ -395,12 +451,20 @@ pub fn worst<T>(items: &[T], value: impl Fn(&T) -> f64, lowest: bool) -> (&T, f6
     best
 }
 
+/// A corner's name, with the coefficient named when the figure comes from it
+pub fn corner_label(prediction: &Prediction, heated: bool) -> String {
+    if heated {
+        format!("{} with the card's coefficient", prediction.corner.name)
+    } else {
+        prediction.corner.name.clone()
+    }
+}
+
 pub struct RowInputs<'a> {
     pub design: &'a Design,
     pub limits: &'a Limits,
     pub predictions: &'a [Prediction],
     pub tt: &'a Prediction,
-    pub cold: &'a Prediction,
     pub offset: &'a Offset,
     pub area_um2: f64,
 }
@@ -413,20 +477,21 @@ pub fn rows(inputs: &RowInputs) -> Result<(Vec<Row>, Vec<String>), SizerError> {
         limits,
         predictions,
         tt,
-        cold,
         offset,
         area_um2,
     } = inputs;
     let budget = &design.budget;
 
     // HEADROOM
-    for entry in &cold.headroom {
+    for prediction in predictions.iter() {
+        let (entry, heated) = prediction.least_headroom();
         if entry.margin_v < budget.headroom_margin_v {
             return Err(SizerError::row(
                 "headroom_margin_v",
                 format!(
                     "{} keeps too little of its drain voltage over Vdsat at {}",
-                    entry.device, cold.corner.name
+                    entry.device,
+                    corner_label(prediction, heated)
                 ),
                 entry.margin_v,
                 "V",
@@ -461,13 +526,14 @@ pub fn rows(inputs: &RowInputs) -> Result<(Vec<Row>, Vec<String>), SizerError> {
         };
         let entry = match spec.name.as_str() {
             "gain_db" => {
-                let (corner, gain) = worst(predictions, |p| p.gain_db, true);
+                let (corner, gain) = worst(predictions, |p| p.least_gain_db(), true);
+                let name = corner_label(corner, corner.heated.gain_db < corner.plain.gain_db);
                 if margin(spec, gain, gain) < budget.gain_margin_db {
-                    return Err(fails(&format!("gain at {} is short of the row plus gain_margin_db", corner.corner.name), gain, budget.gain_margin_db));
+                    return Err(fails(&format!("gain at {name} is short of the row plus gain_margin_db"), gain, budget.gain_margin_db));
                 }
-                row(gain, &corner.corner.name, margin(spec, gain, gain))
+                row(gain, &name, margin(spec, gain, gain))
             }
-            "gain_db_mc" => row(tt.gain_db, &tt.corner.name, margin(spec, tt.gain_db, tt.gain_db)),
+            "gain_db_mc" => row(tt.plain.gain_db, &tt.corner.name, margin(spec, tt.plain.gain_db, tt.plain.gain_db)),
             "supply_ma" => {
                 let (corner, plain) = worst(predictions, |p| p.supply_ma(), false);
                 let (heated, with_coefficient) = worst(predictions, |p| p.supply_with_coefficient_ma(), false);
@@ -615,12 +681,7 @@ pub fn block_area_um2(s: &Sizing) -> f64 {
 
 // SUMMARY
 
-pub fn summary(
-    rows: &[Row],
-    predictions: &[Prediction],
-    offset: &Offset,
-    cold: &Prediction,
-) -> String {
+pub fn summary(rows: &[Row], predictions: &[Prediction], offset: &Offset) -> String {
     let mut text = String::new();
     text += &format!(
         "{:<26} {:>10} {:>14} {:>10}  {}\n",
@@ -653,24 +714,22 @@ pub fn summary(
         }
     }
     text += &format!(
-        "\n{:<12} {:>9} {:>9} {:>10} {:>10} {:>12} {:>9}\n",
-        "corner", "gain_db", "int_db", "supply_ma", "with_tc_ma", "isolation_db", "headroom"
+        "\n{:<12} {:>8} {:>8} {:>8} {:>8} {:>9} {:>9} {:>9} {:>9} {:>9}\n",
+        "corner", "gain_db", "with_tc", "int_db", "steering", "quad_us", "supply_ma", "with_tc", "iso_db", "headroom"
     );
     for p in predictions {
-        let headroom = p
-            .headroom
-            .iter()
-            .map(|entry| entry.margin_v)
-            .fold(f64::INFINITY, f64::min);
         text += &format!(
-            "{:<12} {:>9.2} {:>9.2} {:>10.3} {:>10.3} {:>12.1} {:>9.3}\n",
+            "{:<12} {:>8.2} {:>8.2} {:>8.2} {:>8.3} {:>9.1} {:>9.3} {:>9.3} {:>9.1} {:>9.3}\n",
             p.corner.name,
-            p.gain_db,
-            p.gain_int_db,
+            p.plain.gain_db,
+            p.heated.gain_db,
+            p.plain.gain_int_db,
+            p.plain.commutation.steering,
+            p.plain.commutation.output_s * 1e6,
             p.supply_ma(),
             p.supply_with_coefficient_ma(),
             p.isolation_db,
-            headroom
+            p.least_headroom().0.margin_v
         );
     }
     text += &format!(
@@ -680,10 +739,21 @@ pub fn summary(
         offset.quad_mv,
         3.0 * offset.sigma_mv
     );
-    text += &format!("headroom at {}:", cold.corner.name);
-    for entry in &cold.headroom {
-        text += &format!(" {} {:.3} V", entry.device, entry.margin_v);
+    if let Some(least) = least_headroom(predictions) {
+        let (_, heated) = least.least_headroom();
+        let stage = if heated { &least.heated } else { &least.plain };
+        text += &format!("headroom at {}:", corner_label(least, heated));
+        for entry in &stage.headroom {
+            text += &format!(" {} {:.3} V", entry.device, entry.margin_v);
+        }
+        text.push('\n');
     }
-    text.push('\n');
     text
+}
+
+/// The corner with the least headroom, with or without the card's coefficient
+pub fn least_headroom(predictions: &[Prediction]) -> Option<&Prediction> {
+    predictions
+        .iter()
+        .min_by(|a, b| a.least_headroom().0.margin_v.total_cmp(&b.least_headroom().0.margin_v))
 }

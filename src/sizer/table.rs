@@ -207,15 +207,16 @@ impl Curve {
         })
     }
 
-    /// Density and gm/Id at a gate-source voltage. Below the table the device is taken as in weak
-    /// inversion, exponential with the first point's gm/Id; above it there is no answer.
-    pub fn at_vgs(&self, vgs_v: f64) -> Option<(f64, f64)> {
+    /// Density, gm/Id and gm/gds at a gate-source voltage. Below the table the device is taken as in
+    /// weak inversion, exponential with the first point's gm/Id and gm/gds; above it there is no answer.
+    pub fn at_vgs(&self, vgs_v: f64) -> Option<(f64, f64, f64)> {
         let vgs = &self.columns[2];
         let gm_over_id = &self.columns[0];
+        let gm_over_gds = &self.columns[1];
         let last = vgs.len() - 1;
         if vgs_v <= vgs[0] {
             let density = self.density_ua_per_um[0] * ((vgs_v - vgs[0]) * gm_over_id[0]).exp();
-            return Some((density, gm_over_id[0]));
+            return Some((density, gm_over_id[0], gm_over_gds[0]));
         }
         if !(vgs_v <= vgs[last]) {
             return None;
@@ -224,7 +225,8 @@ impl Curve {
         let t = (vgs_v - vgs[index]) / (vgs[index + 1] - vgs[index]);
         let (d0, d1) = (self.density_ua_per_um[index].ln(), self.density_ua_per_um[index + 1].ln());
         let density = (d0 + t * (d1 - d0)).exp();
-        Some((density, gm_over_id[index] + t * (gm_over_id[index + 1] - gm_over_id[index])))
+        let between = |column: &Vec<f64>| column[index] + t * (column[index + 1] - column[index]);
+        Some((density, between(gm_over_id), between(gm_over_gds)))
     }
 
     /// The density at which gm/Id takes a value, on the falling part of the curve
@@ -297,8 +299,10 @@ pub struct CornerTable<'a> {
 
 impl Lookup for CornerTable<'_> {
     /// Linear in vsb and in vds between the grid points either side. A vds above the grid takes the top
-    /// point, because every lookup there is of a device in saturation and the table's columns move by
-    /// under 1 % between its two top drain voltages. A vds below the grid or a vsb outside it is an error.
+    /// point. Only the replica branches' headroom entries look up there, and Vdsat moves by at most 5 %
+    /// between the grid's two top drain voltages, a few mV against their margins of over 0.5 V. gm/gds
+    /// is far from flat in vds, so no gain figure may be read above the grid. A vds below the grid or a
+    /// vsb outside it is an error.
     fn curve(&self, length_um: f64, vsb_v: f64, vds_v: f64) -> Result<Curve, SizerError> {
         let Condition { process, temp_c } = &self.condition;
         let label =
