@@ -10,7 +10,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SPICE := $(ARRAYS:%=build/spice/%.spice)
 GDS := $(ARRAYS:%=build/gds/%.gds)
 
-.PHONY: all size netlist layout gates devices check test test-tool test-checks test-tech check-layout check-extracted signoff check-prediction clean
+.PHONY: all size netlist layout gates devices check test test-tool test-checks test-tech check-layout check-extracted signoff check-prediction check-commutation clean
 
 all: netlist layout
 
@@ -40,7 +40,7 @@ devices:
 	$(PYTHON) tech/sky130/characterise.py --out tech/sky130/devices.toml --scratch build/characterise
 
 # CHECKS
-check: test check-layout signoff check-extracted check-prediction
+check: test check-layout signoff check-extracted check-prediction check-commutation
 
 test: test-tool test-checks test-tech
 
@@ -81,11 +81,18 @@ signoff: netlist layout
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # PREDICTION
-# the sizer's tt figures against the operating point and the conversion run of the sign-off just made
+# the sizer's figures at every corner against an operating point and the conversion run of the sign-off just made
 check-prediction: signoff
 	$(PYTHON) checks/prediction.py --sizing $(SIZING) --schematic build/spice/gilbert_mixer.spice \
-	  --limits signoff/gilbert_mixer.limits.toml --conversion build/signoff/gilbert_mixer/spec \
-	  --run-dir build/prediction --pending signoff/pending --row kunquadsizer:sizer:prediction
+	  --limits signoff/gilbert_mixer.limits.toml --config signoff/gilbert_mixer.toml \
+	  --conversion build/signoff/gilbert_mixer/spec --run-dir build/prediction --pending signoff/pending \
+	  --row kunquadsizer:sizer:prediction --formula-row kunquadsizer:miss:cgs_formula
+
+# COMMUTATION
+# the quad alone at the sizer's three widths, nominal case only, against its commutation efficiency
+check-commutation: size netlist
+	$(PYTHON) benches/studies/quad_alone.py --widths --check --jobs 2 --sizing $(SIZING) \
+	  --schematic build/spice/gilbert_mixer.spice --scratch build/commutation
 
 clean:
 	rm -rf build target

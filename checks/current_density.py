@@ -462,7 +462,11 @@ def solve(network, laplacian, branches, injection, feeds, layout, top, dbu):
     ports = {}
     for name, point in port_labels(layout, top):
         sink = port_sink(network, name, point, dbu)
-        ports.setdefault(component_of[sink[0]], []).append((name, sink))
+        touched = sorted(set(component_of[sink]))
+        if len(touched) > 1:
+            raise CheckFailure(f"port label {name} at {um(point, dbu)} sits where {len(touched)} separate"
+                               " pieces of metal meet, so its port is not one piece")
+        ports.setdefault(touched[0], []).append((name, sink))
     port_nets = {name for entries in ports.values() for name, _ in entries}
     fed = {}
     for contact in feeds:

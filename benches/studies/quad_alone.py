@@ -12,6 +12,7 @@ import sys
 import tempfile
 import time
 import tomllib
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -20,12 +21,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "post"))
 import records  # noqa: E402
 from records import RecordError  # noqa: E402
 
+
+class CheckError(Exception):
+    pass
+
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 DECK = HERE / "quad_alone.sp"
 RECORD = "quad_alone.dat"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 VECTORS = ("v(ifp_int)", "v(ifn_int)", "i(vd1)", "i(vd2)", "i(vd3)", "i(vd4)", "i(va)", "i(vb)")
+LEVELS = ("v(a)", "v(b)", "v(lo_gp)", "v(lo_gn)")
 
 # RF CURRENTS INTO A AND B
 TAIL_MA = 0.744
@@ -87,8 +94,8 @@ def phasor(samples, frequency, step):
 # COMMUTATION
 # The drain sources carry the current that the load network takes at the IF nodes, so the network's
 # own transfer is not in the efficiency. z_if is that transfer, the network's impedance at the IF.
-def window(path, start, length, step):
-    time_column, columns = read_record(path)
+def window(path, start, length, step, names=VECTORS):
+    time_column, columns = read_record(path, names)
     points = grid(time_column, start, length, step)
     sample = {name: np.interp(points, time_column, column) for name, column in columns.items()}
     drain_p = sample["i(vd1)"] + sample["i(vd4)"]
@@ -103,7 +110,10 @@ def window(path, start, length, step):
 
 
 def measure(path, f_lo, f_rf, start=START, length=LENGTH, step=STEP):
-    sample = window(path, start, length, step)
+    return commutation(window(path, start, length, step), path, f_lo, f_rf, step)
+
+
+def commutation(sample, path, f_lo, f_rf, step):
     f_if = abs(f_rf - f_lo)
     ideal = 2 / math.pi
     if_current = sample["if_current"]
@@ -152,6 +162,19 @@ def conductance(path, f_lo, f_rf, start=START, length=LENGTH, step=STEP):
         "v_drain_v": float(np.mean(sample["v_drain"])),
         "i_drain_ma": float(np.mean(sample["i_drain"]) * 1e3),
     }
+
+
+# NODE A AND LO AT THE GATES
+def levels(sample, f_lo, step):
+    return {
+        "node_a_v": float(np.mean((sample["v(a)"] + sample["v(b)"]) / 2)),
+        "lo_gate_vpk": abs(phasor(sample["v(lo_gp)"] - sample["v(lo_gn)"], f_lo, step)),
+    }
+
+
+def measure_width(path, f_lo, f_rf, start=START, length=LENGTH, step=STEP):
+    sample = window(path, start, length, step, VECTORS + LEVELS)
+    return commutation(sample, path, f_lo, f_rf, step) | levels(sample, f_lo, step)
 
 
 # BLOCK SIZES
@@ -210,6 +233,7 @@ def simulate(scratch, label, models, parameters, measurement):
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
     shutil.copy(DECK, folder / DECK.name)
+    (folder / RECORD).unlink(missing_ok=True)
 
     environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
     began = time.monotonic()
@@ -221,6 +245,10 @@ def simulate(scratch, label, models, parameters, measurement):
     wall = time.monotonic() - began
     if process.returncode:
         raise SystemExit(f"{label}: ngspice exit {process.returncode}, see {folder / 'ngspice.log'}")
+    # ngspice -b can end with status 0 after an error in the control section
+    error = re.search(r"(?im)^\s*error\b.*$", (folder / "ngspice.log").read_text(errors="replace"))
+    if error:
+        raise SystemExit(f"{label}: ngspice reports '{error[0].strip()}', see {folder / 'ngspice.log'}")
 
     try:
         figures = measurement(folder / RECORD, parameters["f_lo"], parameters["f_rf"], step=parameters["t_step"])
@@ -231,8 +259,14 @@ def simulate(scratch, label, models, parameters, measurement):
     return figures
 
 
-def study(arguments):
-    scratch = (arguments.scratch or Path(tempfile.mkdtemp(prefix="quad_alone_"))).resolve()
+def volts(sizing, name):
+    try:
+        return float(sizing["bias"]["volts"][name])
+    except (KeyError, TypeError, ValueError):
+        raise CheckError(f"the sizing has no number bias.volts.{name}") from None
+
+
+def conditions(arguments):
     limits = tomllib.loads(arguments.limits.read_text())
     corner = next(corner for corner in limits["corner"] if corner["name"] == "tt")
     locked = corner["params"]
@@ -240,7 +274,7 @@ def study(arguments):
     models = sibling("run").models(corner["process"], corner.get("res", "typ"))
     models += [f".temp {corner['temp']}", f".param vdd={corner['vdd']} temp_c={corner['temp']}"]
     common = schematic_sizes(arguments.schematic) | {
-        "vlob": sizing["bias"]["volts"]["VLOB"],
+        "vlob": volts(sizing, "VLOB"),
         "f_lo": locked["f_lo"],
         "i_dc": TAIL_MA * 1e-3,
         "i_rf": RF_UA * 1e-6,
@@ -250,6 +284,12 @@ def study(arguments):
         "v_if": 0,
         "f_drain": abs(locked["f_rf1"] - locked["f_lo"]),
     }
+    return locked, sizing, models, common
+
+
+def study(arguments):
+    scratch = (arguments.scratch or Path(tempfile.mkdtemp(prefix="quad_alone_"))).resolve()
+    locked, sizing, models, common = conditions(arguments)
 
     # label: LO in V peak differential, RF frequency, drains held
     lo, f_rf = locked["lo_vpk_diff"], locked["f_rf1"]
@@ -312,6 +352,231 @@ def study(arguments):
           f"a side in the nominal run, CPU {sum(figures['cpu_s'] for figures in results.values()):.1f} s in all")
 
 
+# SIZER'S COMMUTATION WIDTHS
+LIMIT_PCT = 3.0
+PREDICTED = ("quad_width_um", "fingers", "lo_gate_vpk", "node_a_v", "steering", "output_conductance_us",
+             "load_network_ohm", "efficiency")
+
+
+def predictions(path):
+    try:
+        sizing = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise CheckError(f"cannot read sizing {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise CheckError(f"sizing {path} is not JSON: {error}") from None
+    entries = sizing.get("predictions") if isinstance(sizing, dict) else None
+    entries = entries.get("commutation") if isinstance(entries, dict) else None
+    if not isinstance(entries, list) or not entries:
+        raise CheckError(f"sizing {path} has no list predictions.commutation")
+
+    table = {}
+    for index, entry in enumerate(entries):
+        where = f"predictions.commutation[{index}]"
+        if not isinstance(entry, dict):
+            raise CheckError(f"{where} is not an object")
+        missing = [key for key in PREDICTED if key not in entry]
+        if missing:
+            raise CheckError(f"{where} lacks {' '.join(missing)}")
+        for key in PREDICTED:
+            value = entry[key]
+            # json reads NaN and Infinity as numbers, and True as an int
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CheckError(f"{where}.{key} is not a finite number: {json.dumps(value)}")
+        width, fingers = float(entry["quad_width_um"]), entry["fingers"]
+        if width <= 0 or fingers < 1 or fingers != round(fingers):
+            raise CheckError(f"{where} gives {width:g} um in {fingers:g} fingers")
+        if entry["efficiency"] <= 0:
+            raise CheckError(f"{where}.efficiency is {entry['efficiency']:g}")
+        if width in table:
+            raise CheckError(f"{where} repeats the width {width:g} um")
+        table[width] = {key: float(entry[key]) for key in PREDICTED} | {"fingers": round(fingers)}
+    return dict(sorted(table.items()))
+
+
+def tag(width):
+    return f"w{width:g}"
+
+
+# RUNS AT EACH WIDTH
+# Every width keeps the schematic's finger width and the sized VLOB, so node A follows the width.
+def width_runs(arguments, scratch, table):
+    locked, sizing, models, common = conditions(arguments)
+    sized = float(common["quad_w"])
+    finger = sized / float(common["quad_nf"])
+    if not any(math.isclose(width, sized, rel_tol=1e-9) for width in table):
+        raise CheckError(f"the sizing's commutation widths ({', '.join(f'{width:g}' for width in table)} um) "
+                         f"leave out the schematic's quad of {sized:g} um")
+    for width, entry in table.items():
+        if not math.isclose(entry["fingers"] * finger, width, rel_tol=1e-9):
+            raise CheckError(f"{width:g} um is not {entry['fingers']} fingers of the schematic's {finger:g} um")
+
+    base = common | {"lo_vpk_diff": locked["lo_vpk_diff"], "f_rf": locked["f_rf1"], "held": 0,
+                     "v_drain": volts(sizing, "IFP_INT")}
+
+    def sized_at(width):
+        return base | {"quad_w": f"{width:g}", "quad_nf": table[width]["fingers"]}
+
+    # each driven run starts once its own nominal run has given the drain level and IF voltage
+    nominal, driven = {}, {}
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs)
+    try:
+        jobs = {pool.submit(simulate, scratch, f"nominal_{tag(width)}", models, sized_at(width), measure_width): width
+                for width in table}
+        for job in concurrent.futures.as_completed(list(jobs)):
+            width = jobs[job]
+            nominal[width] = job.result()
+            if arguments.driven_if:
+                held = {"held": 1, "i_rf": 0, "v_drain": round(nominal[width]["v_drain_v"], 6),
+                        "v_if": round(nominal[width]["v_if_mv"] * 1e-3, 7)}
+                driven[width] = pool.submit(simulate, scratch, f"driven_if_{tag(width)}", models,
+                                            sized_at(width) | held, conductance)
+        driven = {width: driven[width].result() for width in table if width in driven}
+    except BaseException:
+        pool.shutdown(cancel_futures=True)
+        raise
+    pool.shutdown()
+    return nominal, driven
+
+
+# RUNS ALREADY MADE
+def run_parameters(folder):
+    values = {}
+    for line in (folder / "header.spice").read_text().splitlines():
+        if line.lower().startswith(".param"):
+            values |= dict(word.split("=", 1) for word in line.split()[1:] if "=" in word)
+    return values
+
+
+def recorded(scratch, label, width, fingers, measurement):
+    folder = scratch / DECK.stem / label
+    try:
+        values = run_parameters(folder)
+    except OSError:
+        raise CheckError(f"no run at {width:g} um, {folder / 'header.spice'} cannot be read") from None
+    try:
+        f_lo, f_rf, step, run_width, run_fingers = (float(values[name]) for name in
+                                                    ("f_lo", "f_rf", "t_step", "quad_w", "quad_nf"))
+    except (KeyError, ValueError):
+        raise CheckError(f"{folder / 'header.spice'} lacks a number f_lo, f_rf, t_step, quad_w or quad_nf") from None
+    if not math.isclose(run_width, width, rel_tol=1e-9) or run_fingers != fingers:
+        raise CheckError(f"{folder} was run at {run_width:g} um in {run_fingers:g} fingers, "
+                         f"the sizing gives {width:g} um in {fingers}")
+    return measurement(folder / RECORD, f_lo, f_rf, step=step)
+
+
+def reused_runs(arguments, scratch, table):
+    nominal = {width: recorded(scratch, f"nominal_{tag(width)}", width, entry["fingers"], measure_width)
+               for width, entry in table.items()}
+    driven = {}
+    if arguments.driven_if:
+        driven = {width: recorded(scratch, f"driven_if_{tag(width)}", width, entry["fingers"], conductance)
+                  for width, entry in table.items()}
+    return nominal, driven
+
+
+# SIZER AGAINST DECK
+def compare(table, nominal, driven=None):
+    driven = driven or {}
+    missing = [width for width in table if width not in nominal]
+    if missing:
+        raise CheckError(f"no deck run at {', '.join(f'{width:g}' for width in missing)} um")
+    rows = []
+    for width, entry in table.items():
+        deck = nominal[width]["efficiency"]
+        if not (math.isfinite(deck) and deck > 0):
+            raise CheckError(f"the deck's efficiency at {width:g} um is {deck:g}")
+        rows.append({
+            "width": width,
+            "steering": entry["steering"],
+            "y_sizer_us": entry["output_conductance_us"],
+            "y_deck_us": driven[width]["g_if_us"] if width in driven else None,
+            "sizer": entry["efficiency"],
+            "deck": deck,
+            "error_pct": (entry["efficiency"] - deck) / deck * 100,
+        })
+    return rows
+
+
+def verdict(rows):
+    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    misses = [row for row in rows if abs(row["error_pct"]) > LIMIT_PCT]
+    summary = f"worst {worst['width']:g} um at {worst['error_pct']:+.2f} %"
+    if misses:
+        return 1, f"commutation FAIL: {len(misses)} of {len(rows)} widths outside {LIMIT_PCT:g} % of the deck, {summary}"
+    return 0, f"commutation PASS: {len(rows)} widths within {LIMIT_PCT:g} % of the deck, {summary}"
+
+
+def widths(arguments):
+    table = predictions(arguments.sizing)
+    if arguments.reuse:
+        scratch = arguments.scratch.resolve()
+        nominal, driven = reused_runs(arguments, scratch, table)
+    else:
+        scratch = (arguments.scratch or Path(tempfile.mkdtemp(prefix="quad_alone_"))).resolve()
+        print(f"runs in {scratch}, maximum step {arguments.max_step * 1e12:g} ps\n")
+        nominal, driven = width_runs(arguments, scratch, table)
+    rows = compare(table, nominal, driven)
+
+    print("QUAD ALONE AT THE SIZER'S COMMUTATION WIDTHS, SIZER IN BRACKETS")
+    print(f"{'width_um':>8} {'nf':>3} {'node_a_v':>16} {'lo_gate_vpk':>16} {'z_if_ohm':>13} {'z_deg':>6} "
+          f"{'v_if_mv':>7} {'halves':>8} {'effic':>6} {'cpu_s':>6}")
+    for width, entry in table.items():
+        figures = nominal[width]
+        cpu = f"{figures['cpu_s']:6.1f}" if "cpu_s" in figures else f"{'-':>6}"
+        print(f"{width:8g} {entry['fingers']:3d} {figures['node_a_v']:7.4f} ({entry['node_a_v']:6.4f}) "
+              f"{figures['lo_gate_vpk']:7.4f} ({entry['lo_gate_vpk']:6.4f}) "
+              f"{figures['z_if_ohm']:5.0f} ({entry['load_network_ohm']:5.0f}) {figures['z_if_deg']:+6.1f} "
+              f"{figures['v_if_mv']:7.3f} {figures['halves_change']:+8.1e} {figures['efficiency']:6.3f} {cpu}")
+    # the deck's efficiency times abs(1 + Y Z), with the phases of Y and Z, is the steering it implies
+    if driven:
+        print("\nQUAD IF CONDUCTANCE, DRAINS DRIVEN AT THE NOMINAL RUN'S IF VOLTAGE, NO RF CURRENT")
+        print(f"{'width_um':>8} {'v_drain_v':>9} {'v_if_mv':>7} {'g_if_us':>7} {'g_deg':>6} {'eff*|1+YZ|':>10} {'cpu_s':>6}")
+        for width, figures in driven.items():
+            network = nominal[width]
+            admittance = figures["g_if_us"] * 1e-6 * np.exp(1j * math.radians(figures["g_if_deg"]))
+            impedance = network["z_if_ohm"] * np.exp(1j * math.radians(network["z_if_deg"]))
+            steering = network["efficiency"] * abs(1 + admittance * impedance)
+            cpu = f"{figures['cpu_s']:6.1f}" if "cpu_s" in figures else f"{'-':>6}"
+            print(f"{width:8g} {figures['v_drain_v']:9.4f} {figures['v_if_mv']:7.3f} {figures['g_if_us']:7.1f} "
+                  f"{figures['g_if_deg']:+6.1f} {steering:10.4f} {cpu}")
+
+    print("\nCOMMUTATION EFFICIENCY, SIZER AGAINST DECK")
+    print(f"{'width_um':>8} {'steering':>8} {'y_sizer_us':>10} {'y_deck_us':>9} {'effic_sizer':>11} "
+          f"{'effic_deck':>10} {'error_pct':>9}")
+    for row in rows:
+        deck_y = f"{row['y_deck_us']:9.1f}" if row["y_deck_us"] is not None else f"{'-':>9}"
+        print(f"{row['width']:8g} {row['steering']:8.4f} {row['y_sizer_us']:10.1f} {deck_y} {row['sizer']:11.4f} "
+              f"{row['deck']:10.4f} {row['error_pct']:+9.2f}")
+    runs = list(nominal.values()) + list(driven.values())
+    if all("cpu_s" in figures for figures in runs):
+        print(f"\n{len(runs)} runs, CPU {sum(figures['cpu_s'] for figures in runs):.1f} s in all")
+    if not arguments.check:
+        return 0
+    code, line = verdict(rows)
+    print(line)
+    return code
+
+
+# A failure to run or to read ends the check with its own FAIL line, so that it never reads as a pass.
+def checked(mode, arguments):
+    try:
+        return mode(arguments)
+    except (CheckError, RecordError) as error:
+        message = str(error)
+    except SystemExit as error:
+        message = str(error.code)
+    except Exception as error:
+        traceback.print_exc()
+        message = f"{type(error).__name__}: {error}"
+    sys.stdout.flush()
+    if arguments.check:
+        print(f"commutation FAIL: {message}")
+    else:
+        print(f"error: {message}", file=sys.stderr)
+    return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="commutation of ideal RF currents by the block's quad alone")
     parser.add_argument("--scratch", type=Path, help="run folder, outside the repository (default: a new temporary folder)")
@@ -320,6 +585,13 @@ def main(argv=None):
     parser.add_argument("--sizing", type=Path, default=ROOT / "build/sizing/gilbert_mixer.json")
     parser.add_argument("--schematic", type=Path, default=ROOT / "build/spice/gilbert_mixer.spice")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff/gilbert_mixer.limits.toml")
+    parser.add_argument("--widths", action="store_true",
+                        help="run the nominal case at each width of the sizing's predictions.commutation")
+    parser.add_argument("--driven-if", action="store_true", help="with --widths, run the driven_if case at each width too")
+    parser.add_argument("--check", action="store_true",
+                        help=f"with --widths, hold the sizer's efficiency within {LIMIT_PCT:g} %% of the deck's")
+    parser.add_argument("--reuse", action="store_true",
+                        help="with --widths, measure the runs already under --scratch and run nothing")
     parser.add_argument("--record", type=Path, help="measure this record only, and run nothing")
     parser.add_argument("--conductance", action="store_true", help="measure the IF conductance, with --record")
     parser.add_argument("--f-lo", type=float, help="LO in Hz, with --record")
@@ -329,6 +601,12 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=STEP, help="window step in s, with --record")
     arguments = parser.parse_args(argv)
 
+    if (arguments.driven_if or arguments.check or arguments.reuse) and not arguments.widths:
+        parser.error("--driven-if, --check and --reuse go with --widths")
+    if arguments.reuse and arguments.scratch is None:
+        parser.error("--reuse needs --scratch")
+    if arguments.widths:
+        return checked(widths, arguments)
     if arguments.record is None:
         study(arguments)
         return 0

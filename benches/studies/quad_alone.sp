@@ -65,6 +65,6 @@ rholdn ifn_int hold_n {r_hold}
 set wr_singlescale
 set wr_vecnames
 tran $&t_step $&t_stop $&t_start $&t_step
-wrdata quad_alone.dat v(ifp_int) v(ifn_int) i(vd1) i(vd2) i(vd3) i(vd4) i(va) i(vb)
+wrdata quad_alone.dat v(ifp_int) v(ifn_int) i(vd1) i(vd2) i(vd3) i(vd4) i(va) i(vb) v(a) v(b) v(lo_gp) v(lo_gn)
 .endc
 .end

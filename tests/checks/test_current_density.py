@@ -360,7 +360,31 @@ def test_floating_piece_fails(tmp_path, run_check):
                         r" but does not reach its port", failures(lines)[0])
 
 
+def test_two_labels_of_one_port_on_one_piece_fail(tmp_path, run_check):
+    builder = StandIn(tmp_path, Side(), Side())
+    builder.draw(MET1_LABEL, db.Text("D", db.Trans(db.Vector(-2000, 500))))
+    code, lines = run_check(*builder.write([("on", {"M1": 0.3})]))
+    assert code == 1
+    assert failures(lines) == ["current FAIL stand_in: port D has 2 labels on one piece of metal"]
+
+
 # BROKEN INPUTS
+@pytest.mark.parametrize("upper", [True, False])
+def test_label_where_two_pieces_touch_at_a_corner_fails(tmp_path, run_check, upper):
+    # a stub meets the drain wire's far end only at a corner, above it or below it
+    builder = StandIn(tmp_path, Side(port=False), Side())
+    if upper:
+        builder.draw(MET1, db.Box(-5000, 750, -4000, 1750))
+        point = (-4000, 750)
+    else:
+        builder.draw(MET1, db.Box(-5000, -750, -4000, 250))
+        point = (-4000, 250)
+    builder.draw(MET1_LABEL, db.Text("D", db.Trans(db.Vector(*point))))
+    code, lines = run_check(*builder.write([("on", {"M1": 0.05})]))
+    assert code == 1
+    assert "separate pieces of metal meet" in lines[-1], lines[-1]
+
+
 def broken(tmp_path, name, kind, good=None):
     path = tmp_path / "broken" / name
     path.parent.mkdir(exist_ok=True)

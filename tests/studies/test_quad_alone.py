@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import subprocess
 import sys
@@ -15,6 +16,7 @@ F_LO, F_RF = 910e6, 914e6
 F_IF = F_RF - F_LO
 TAIL, RF = 0.744e-3, 45e-6
 VDD, R_LOAD = 1.8, 1200.0
+NODE_A, VLOB, LO_GATE = 0.56, 1.2235, 0.54
 START, END = 0.5e-6, 1.5e-6
 STEP = 20e-12
 
@@ -53,12 +55,17 @@ def tails(time):
 
 def record(path, time, drains):
     tail_a, tail_b = tails(time)
+    lo = LO_GATE / 2 * np.cos(2 * np.pi * F_LO * time)
     columns = {
         "v(ifp_int)": VDD - R_LOAD * (drains["i(vd1)"] + drains["i(vd4)"]),
         "v(ifn_int)": VDD - R_LOAD * (drains["i(vd2)"] + drains["i(vd3)"]),
         **drains,
         "i(va)": tail_a,
         "i(vb)": tail_b,
+        "v(a)": NODE_A + 0.05 * np.abs(lo),
+        "v(b)": NODE_A - 0.05 * np.abs(lo),
+        "v(lo_gp)": VLOB + lo,
+        "v(lo_gn)": VLOB - lo,
     }
     return write(path, time, columns)
 
@@ -239,3 +246,164 @@ def test_schematic_with_other_stripes(quad, tmp_path):
 def test_schematic_with_other_connection(quad, tmp_path):
     with pytest.raises(SystemExit, match="XM3 is IFN_INT LO_GN B VSS"):
         quad.schematic_sizes(schematic(tmp_path / "block.spice", m3_gate="LO_GN"))
+
+
+# SIZER'S COMMUTATION WIDTHS
+WIDTHS = {60: (12, 0.87), 120: (24, 0.86), 240: (48, 0.84)}  # um: fingers, share in the synthetic record
+
+
+def width_run(scratch, label, width, fingers, share):
+    folder = scratch / "quad_alone" / label
+    folder.mkdir(parents=True)
+    parameters = {"quad_w": width, "quad_nf": fingers, "f_lo": F_LO, "f_rf": F_RF, "t_step": STEP}
+    (folder / "header.spice").write_text("".join(f".param {name}={value}\n" for name, value in parameters.items()))
+    return known(folder / "quad_alone.dat", uniform(), share, share)
+
+
+@pytest.fixture(scope="module")
+def runs(quad, tmp_path_factory):
+    scratch = tmp_path_factory.mktemp("widths")
+    deck = {}
+    for width, (fingers, share) in WIDTHS.items():
+        path = width_run(scratch, f"nominal_w{width}", width, fingers, share)
+        deck[width] = quad.measure_width(path, F_LO, F_RF)["efficiency"]
+    return scratch, deck
+
+
+def sizing(path, efficiencies, changes=None):
+    entries = [{"quad_width_um": width, "fingers": fingers, "lo_gate_vpk": 0.54, "node_a_v": 0.45, "steering": 0.98,
+                "output_conductance_us": 125.0, "load_network_ohm": 1158.0, "efficiency": efficiencies[width]}
+               for width, (fingers, _) in WIDTHS.items()]
+    for (index, key), value in (changes or {}).items():
+        entries[index][key] = value
+    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}}, "predictions": {"commutation": entries}}))
+    return path
+
+
+def check(quad, capsys, sizing_path, scratch):
+    code = quad.main(["--widths", "--reuse", "--check", "--sizing", str(sizing_path), "--scratch", str(scratch)])
+    lines = capsys.readouterr().out.strip().splitlines()
+    return code, lines[-1]
+
+
+def scaled(deck, **errors):
+    return {width: efficiency * (1 + errors.get(f"w{width}", 0)) for width, efficiency in deck.items()}
+
+
+def test_levels_of_the_width_run(quad, runs):
+    scratch, _ = runs
+    figures = quad.measure_width(scratch / "quad_alone" / "nominal_w60" / "quad_alone.dat", F_LO, F_RF)
+    assert figures["node_a_v"] == pytest.approx(NODE_A, abs=1e-6)
+    assert figures["lo_gate_vpk"] == pytest.approx(LO_GATE, rel=1e-4)
+    assert figures["efficiency"] == pytest.approx(0.87, abs=1e-3)
+
+
+def test_just_inside_passes(quad, runs, capsys, tmp_path):
+    scratch, deck = runs
+    code, line = check(quad, capsys, sizing(tmp_path / "s.json", scaled(deck, w120=0.0299)), scratch)
+    assert code == 0
+    assert line == "commutation PASS: 3 widths within 3 % of the deck, worst 120 um at +2.99 %"
+
+
+def test_just_past_fails(quad, runs, capsys, tmp_path):
+    scratch, deck = runs
+    code, line = check(quad, capsys, sizing(tmp_path / "s.json", scaled(deck, w120=-0.0301)), scratch)
+    assert code == 1
+    assert line == "commutation FAIL: 1 of 3 widths outside 3 % of the deck, worst 120 um at -3.01 %"
+
+
+@pytest.mark.parametrize("errors, verdict", [
+    ({"w60": 0.025, "w240": -0.028}, "PASS: 3 widths within 3 % of the deck, worst 240 um at -2.80 %"),
+    ({"w60": -0.028, "w240": 0.025}, "PASS: 3 widths within 3 % of the deck, worst 60 um at -2.80 %"),
+    ({"w60": 0.041, "w240": -0.052}, "FAIL: 2 of 3 widths outside 3 % of the deck, worst 240 um at -5.20 %"),
+    ({"w60": -0.052, "w240": 0.041}, "FAIL: 2 of 3 widths outside 3 % of the deck, worst 60 um at -5.20 %"),
+])
+def test_worst_width(quad, runs, capsys, tmp_path, errors, verdict):
+    scratch, deck = runs
+    code, line = check(quad, capsys, sizing(tmp_path / "s.json", scaled(deck, **errors)), scratch)
+    assert code == (0 if verdict.startswith("PASS") else 1)
+    assert line == f"commutation {verdict}"
+
+
+def test_sizing_without_commutation(quad, runs, capsys, tmp_path):
+    scratch, _ = runs
+    path = tmp_path / "s.json"
+    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}}, "predictions": {"gain_db": 17.4}}))
+    code, line = check(quad, capsys, path, scratch)
+    assert code == 1
+    assert line.startswith("commutation FAIL: ") and "has no list predictions.commutation" in line
+
+
+@pytest.mark.parametrize("garbled", ["0.86", None, float("nan"), True])
+def test_garbled_number(quad, runs, capsys, tmp_path, garbled):
+    scratch, deck = runs
+    code, line = check(quad, capsys, sizing(tmp_path / "s.json", deck, {(1, "efficiency"): garbled}), scratch)
+    assert code == 1
+    assert line.startswith("commutation FAIL: predictions.commutation[1].efficiency is not a finite number")
+
+
+def test_sizing_missing_a_key(quad, runs, capsys, tmp_path):
+    scratch, deck = runs
+    path = sizing(tmp_path / "s.json", deck)
+    text = json.loads(path.read_text())
+    del text["predictions"]["commutation"][2]["steering"]
+    path.write_text(json.dumps(text))
+    code, line = check(quad, capsys, path, scratch)
+    assert code == 1
+    assert line == "commutation FAIL: predictions.commutation[2] lacks steering"
+
+
+def test_width_missing_from_the_runs(quad, runs, capsys, tmp_path):
+    scratch, deck = runs
+    path = sizing(tmp_path / "s.json", deck, {(2, "quad_width_um"): 480, (2, "fingers"): 96})
+    code, line = check(quad, capsys, path, scratch)
+    assert code == 1
+    assert line.startswith("commutation FAIL: no run at 480 um")
+
+
+def test_run_at_another_width(quad, runs, capsys, tmp_path):
+    scratch, deck = runs
+    code, line = check(quad, capsys, sizing(tmp_path / "s.json", deck, {(0, "fingers"): 6}), scratch)
+    assert code == 1
+    assert "was run at 60 um in 12 fingers, the sizing gives 60 um in 6" in line
+
+
+def test_record_without_a_tone(quad, capsys, tmp_path):
+    scratch = tmp_path / "runs"
+    for width, (fingers, share) in WIDTHS.items():
+        width_run(scratch, f"nominal_w{width}", width, fingers, share)
+    still = scratch / "quad_alone" / "nominal_w240" / "quad_alone.dat"
+    time = uniform()
+    write(still, time, {name: np.full_like(time, 1e-4) for name in quad.VECTORS + quad.LEVELS})
+    code, line = check(quad, capsys, sizing(tmp_path / "s.json", dict.fromkeys(WIDTHS, 0.86)), scratch)
+    assert code == 1
+    assert line.startswith("commutation FAIL: record ") and "holds no RF current" in line
+
+
+def test_compare_needs_every_width(quad):
+    table = {60.0: {"steering": 0.98, "output_conductance_us": 110.0, "efficiency": 0.87},
+             120.0: {"steering": 0.98, "output_conductance_us": 125.0, "efficiency": 0.86}}
+    with pytest.raises(quad.CheckError, match="no deck run at 120 um"):
+        quad.compare(table, {60.0: {"efficiency": 0.87}})
+
+
+# NGSPICE THAT FAILS QUIETLY
+def fake_ngspice(folder, body):
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\n{body}\nexit 0\n")
+    script.chmod(0o755)
+
+
+@pytest.mark.parametrize("body, message", [
+    ("echo 'Error: no such vector v(lo_gp)'", r"ngspice reports 'Error: no such vector v\(lo_gp\)'"),
+    ("echo 'No. of Data Rows : 0'", "cannot read record"),
+])
+def test_quiet_ngspice_failure(quad, tmp_path, monkeypatch, body, message):
+    fake_ngspice(tmp_path / "bin", body)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:{quad.os.environ['PATH']}")
+    stale = width_run(tmp_path / "scratch", "nominal_w60", 60, 12, 0.87)
+    parameters = {"f_lo": F_LO, "f_rf": F_RF, "t_step": STEP}
+    with pytest.raises(SystemExit, match=message):
+        quad.simulate(tmp_path / "scratch", "nominal_w60", [], parameters, quad.measure_width)
+    assert not stale.exists()
