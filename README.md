@@ -11,14 +11,14 @@ The tool is one Rust crate with a library and a command-line program. The sizer 
 | `kunquadsizer layout SIZING --out build/gds` | a GDS of each array, with every port labelled on met1 |
 | `kunquadsizer gates SIZING` | the gate resistance of every device, from the drawn geometry |
 
-The device table is generated from ngspice runs of the kit's models by `tech/sky130/characterise.py` (`make devices`, about 20 s) and is committed with it. The sizing procedure, the block's circuit and the figures of the last runs are described in `doc/sizer.md`, the benches and their cost in `doc/benches.md`, the arrays in `doc/arrays.md`, and the studies of bare branches and of the quad alone in `doc/studies.md`.
+The device table is generated from ngspice runs of the kit's models by `tech/sky130/characterise.py` (`make devices`, about 16 s) and is committed with it. The sizing procedure, the block's circuit and the figures of the last runs are described in `doc/sizer.md`, the benches and their cost in `doc/benches.md`, the arrays in `doc/arrays.md`, and the studies of bare branches and of the quad alone in `doc/studies.md`.
 
 ## Building and checking
 
 On a fresh machine of the project's kind, two commands do all the set-up:
 
     make          # sizes the block and builds its schematic and the GDS of every array into build/
-    make check    # runs the tests and the layout checks, signs off, then checks the extracted arrays
+    make check    # runs the tests and the layout checks, signs off, then checks the extracted arrays and the sizer's predictions
 
 `.ci/run` installs the Python packages of `requirements.txt` (KLayout, NumPy, SciPy and pytest) and calls `make check`, which takes about 10 minutes on 8 cores and 20 minutes on 2, most of it the 46 conversion and 46 quiescent runs of the sign-off. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
 
@@ -34,6 +34,7 @@ Our own checks sit beside it, and `make check` runs them all:
 | `checks/current_density.py` | `make check-layout` | a met1 or met2 path, via1 or mcon carries more than half of the kit's 90 C figure at the worst DC state of the sizing file |
 | `checks/pair_balance.py` | `make check-extracted` | the ground or total capacitance of a matched pair differs by more than 2 %, a mirrored coupling by more than 5 % and 0.05 fF, or the quad's differential LO-to-IF coupling exceeds 10 aF |
 | `benches/arrays/tail_drop.py` | `make check-extracted` | a tail finger's source sits more than 2 mV above the VSS port at 0.8 mA a tail |
-| `checks/prediction.py` | `make check-prediction` | a predicted gm, Cgs or gain of the sizing lies more than 25 % from the tt operating point or the sign-off's tt conversion run; while the row `kunquadsizer:sizer:prediction` is pending, a miss is printed as listed and does not fail |
+| `checks/prediction.py` | `make check-prediction` | a predicted gm, Cgs or gain of the sizing lies more than 25 % from the operating point or the sign-off's conversion run at any corner of that run; a miss of the book's Cgs formula is printed as listed while `kunquadsizer:miss:cgs_formula` is pending, and a listed row with no miss fails |
+| `benches/studies/quad_alone.py --widths --check` | `make check-commutation` | the sizer's commutation efficiency of the quad lies more than 3 % from the quad-alone deck at any of the three widths of the sizing |
 
 `checks/pair_balance.py` and `benches/arrays/tail_drop.py` read the netlists with wire resistance that the sign-off run extracts into `build/signoff/gilbert_mixer/netlists/`.

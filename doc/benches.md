@@ -16,7 +16,7 @@ The RF tones start at t = 0, so the IF ports carry a decay of their coupling net
 - a line at every whole MHz from DC to 100 MHz, and at every whole MHz within 20 MHz of each LO harmonic up to the Nyquist frequency of the step,
 - one decay exp(-t/tau) of the IF port network.
 
-All tones are whole numbers of cycles in the window, so the lines are orthogonal and the fit runs through FFTs, with the decay projected off them. The network's time constant is r_if_load (C_IF + c_if_load) + R_L C_IF, with C_IF the coupling capacitor at the corner's own passives and R_L the load resistor, both from the corner's entry of the sizing file (5.00 pF and 280.9 ns at tt, 5.60 pF and 312.4 ns at ss, 4.43 pF and 251.1 ns at ff). The formula leaves out the quad's output conductance, which shunts R_L, and lies up to 1.8 % above the time constant that the runs solve to. The coupling capacitors leave no DC between the ports once settled, so tones.py solves for the time constant that leaves the fit no DC, within 10 % of the formula, and a record for which none exists is refused as one that decays in a way the network does not explain. The IIP2 of samples 1 and 2 in the short form (+57.28 and +53.78 dBm) lies within 0.11 dB of the same fit of the last 1 us of the 3.3 us runs at 20 ps (+57.17 and +53.68 dBm, `SIGNOFF_DIR=RUN SIGNOFF_CORNER=tt python3 benches/post/tones.py --sizing build/sizing/gilbert_mixer.json --step-ps 20` with the locked conditions in SIGNOFF_F_LO and the other parameters), where the decay has all but gone.
+All tones are whole numbers of cycles in the window, so the lines are orthogonal and the fit runs through FFTs, with the decay projected off them. The network's time constant is r_if_load (C_IF + c_if_load) + R_L C_IF, with C_IF the coupling capacitor at the corner's own passives and R_L the load resistor, both from the corner's entry of the sizing file (5.00 pF and 280.9 ns at tt, 5.60 pF and 312.4 ns at ss, 4.43 pF and 251.1 ns at ff). The formula leaves out the quad's output conductance, which shunts R_L, and lies up to 0.8 % above the time constant that the runs solve to (1.8 % with the earlier quad at L 0.15 um). The coupling capacitors leave no DC between the ports once settled, so tones.py solves for the time constant that leaves the fit no DC, within 10 % of the formula, and a record for which none exists is refused as one that decays in a way the network does not explain. The IIP2 of samples 1 and 2 in the short form (+57.28 and +53.78 dBm) lies within 0.11 dB of the same fit of the last 1 us of the 3.3 us runs at 20 ps (+57.17 and +53.68 dBm, `SIGNOFF_DIR=RUN SIGNOFF_CORNER=tt python3 benches/post/tones.py --sizing build/sizing/gilbert_mixer.json --step-ps 20` with the locked conditions in SIGNOFF_F_LO and the other parameters), where the decay has all but gone.
 
 The decay is kept only where it is resolved. Its level is the most that the decay fitted at the network's time constant puts into the DC bin (counted as 2 |mean|) or into a bin that a figure reads, and its resolution is the larger of the floor and 5 standard errors of that level, taken from the bins outside the lines. On 22 conversion records of the schematic at tt (the nominal run and samples 1 to 21 of `signoff sim signoff/gilbert_mixer.toml conversion --corner tt --schematic`) the standard errors stand 3.0 to 4.9 dB above the floor, so the floor alone would keep a decay of numerical noise on a record that has none. A decay under its resolution is left out of the fit, no tau_ns is printed and a note says so. Its resolution is then added to each bin read in proportion to the decay's spectrum, and a record whose DC beside the network's decay (2 |mean|) exceeds the resolution is refused, because the coupling capacitors leave none. On those records every decay lies at least 38.7 dB above its resolution, and every figure is that of the earlier rule to the printed digit. In the two-core clean-clone run of commit 3dc167d every one of the sign-off's 46 conversion runs resolved its decay and printed tau_ns, and IIP2 was resolved in 33 of the 40 samples, as before.
 
@@ -65,7 +65,7 @@ tests/post/test_tones.py holds the fit to synthetic records: known tones with a 
 
 ## Sign-off figures of the short form
 
-From the `make check` of the working tree that became this commit (build/signoff/gilbert_mixer/spec), IIP2 is resolved in 33 of the 40 samples, from +47.8 to +67.7 dBm with a median of +59.7 dBm. The earlier bench resolved 13. The solved time constants lie between 0.982 and 1.002 of the formula at every corner and sample, the floor lies at least 59.7 dB under the IM3 bins, and no floor line was noted.
+From the `make check` of the working tree that became this commit (build/signoff/gilbert_mixer/spec), IIP2 is resolved in 38 of the 40 samples, from +43.8 to +72.7 dBm with a median of +55.9 dBm. The bench before the floor was changed resolved 13 on the sizing of that time. The solved time constants lie between 0.992 and 1.000 of the formula at every corner and sample, the floor lies at least 59.1 dB under the IM3 bins, and no floor line was noted.
 
 ## Cost
 

@@ -75,7 +75,7 @@ The coefficient also lowers R_L by 20 % at ff, 125 C. The IF pole rises by 25 % 
 
 ## Quad alone
 
-This study holds the block's switching quad alone, to separate its commutation loss from the losses of the pair and of nodes A and B. Every figure in this section comes from one command, run from the top of the repository:
+This study holds the block's switching quad alone, to separate its commutation loss from the losses of the pair and of nodes A and B. Every figure above the widths below comes from one command, run from the top of the repository:
 
     python3 benches/studies/quad_alone.py --scratch FOLDER
 
@@ -108,6 +108,34 @@ The quad's IF conductance thus accounts for the loss to within 1 %. Both devices
 The run folders are `quad_alone/nominal`, `lo_1v2`, `held_50mhz`, `held_4mhz`, `held_1v2`, `driven_if` and `driven_if_1v2`. The seven runs took 313 CPU s, 3 min on two cores with other work on the machine. The same command with `--max-step 10e-12` gave every efficiency within 5e-5 and Y within 0.1 % of these figures, at 75 to 83 CPU s a run.
 
 The figures quoted in the review were 0.866 with the load network, 0.982 for the share with the drains held and 0.931 at a 1.2 V LO, 0.2 to 0.4 % above these. The definitions above follow the review's wording. Sampled on a grid that starts at the window's start, 5.6 ps off the simulator's steps, linear interpolation reads the 914 MHz current 0.13 % low and raises each efficiency by the same 0.13 %. The rest of the difference is not traced, because the review's decks are not in the repository.
+
+### At the sizer's widths
+
+The sizer models the same commutation at tt with the locked LO. It writes the model for the sized quad, half of it and twice it as `predictions.commutation` in the sizing, with the steering, the quad's IF conductance Y, the load network's impedance Z in the deck's conventions, the node factor and the efficiency. The mode `--widths` runs the nominal case at each of these widths, and `--driven-if` adds the driven_if case. Every width keeps the schematic's finger width (5 um) and L, so 60, 120 and 240 um are 12, 24 and 48 fingers. VLOB stays the sized one, so node A follows the width. The rest of the deck is unchanged. The runs go to `quad_alone/nominal_wWIDTH` and `quad_alone/driven_if_wWIDTH` under FOLDER:
+
+    python3 benches/studies/quad_alone.py --widths --driven-if --sizing SIZING --schematic SCHEMATIC --scratch FOLDER
+
+Node A is the mean of A and B over the window with the LO running, and the LO column is the fundamental of LO_GP - LO_GN. The sizer's node_a_v at the sized width equals its DC level of A (bias.volts.A), so the two columns are not the same quantity.
+
+With the sizing of the tables above (quad L 0.15 um, VLOB 1.2235 V), whose sizer did not yet write the widths, the three widths were written into a copy of the sizing. Only the deck's figures are given here. At 120 um they repeat the nominal and driven_if runs above.
+
+| Width (um) | Fingers | Efficiency | Y (uS) | Phase of Y | Node A (V) | LO at the gates (V peak diff.) | CPU, nominal and driven (s) |
+|---|---|---|---|---|---|---|---|
+| 60 | 12 | 0.869 | 114.0 | +0.6 degrees | 0.535 | 0.566 | 44.6, 44.1 |
+| 120 | 24 | 0.863 | 125.6 | +1.2 degrees | 0.566 | 0.537 | 42.7, 46.0 |
+| 240 | 48 | 0.836 | 148.9 | +2.0 degrees | 0.586 | 0.487 | 45.0, 44.8 |
+
+The sizing that `kunquadsizer size designs/gilbert_mixer.toml` writes now has the quad at L 0.3 um and VLOB at 1.2483 V, and it carries the widths. The schematic is the one that `kunquadsizer netlist` writes from that sizing. The sizer's efficiency is its steering times the node factor, the share of the RF current that reaches the switches past the capacitance of A (two quad Cgs, as the deck has no pair), divided by abs(1 + Y Z). The column "deck steering" is the deck's efficiency times abs(1 + Y Z), with the phases of its own Y and Z, so it holds the deck's node loss as well.
+
+| Width (um) | Fingers | Steering, sizer | Node, sizer | Deck steering | Y, sizer (uS) | Y, deck (uS) | Efficiency, sizer | Efficiency, deck | Error | CPU, nominal and driven (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 60 | 12 | 0.967 | 0.992 | 0.967 | 35.3 | 35.6 | 0.9223 | 0.9294 | -0.76 % | 34.1, 38.4 |
+| 120 | 24 | 0.974 | 0.984 | 0.968 | 36.4 | 37.0 | 0.9195 | 0.9286 | -0.98 % | 35.4, 37.9 |
+| 240 | 48 | 0.972 | 0.961 | 0.946 | 42.5 | 45.3 | 0.8908 | 0.8989 | -0.90 % | 33.6, 35.5 |
+
+These figures come from `python3 benches/studies/quad_alone.py --widths --driven-if --check --jobs 3` on the sizing and schematic of the `make check` recorded in the note "Sizer and whole-block schematic", six runs and 215 CPU s. The sizer reads every width within 1 % below the deck, inside the 3 % that `make check-commutation` holds at the three widths with the nominal case alone. Its Y is 1 to 6 % below the deck's, and at 240 um the deck's steering with its node loss is 0.946 against the sizer's 0.934.
+
+With `--check`, the driver holds the sizer's efficiency within 3 % of the deck's at every width and ends with a line `commutation PASS` or `commutation FAIL` that names the worst width. It also fails on a sizing without the list or with a field that is not a number, on a width without a run, on a record without the RF tone and on an ngspice error, including one after which ngspice exits with status 0. `--reuse` measures the runs already under FOLDER and runs nothing. The Make target `check-commutation` runs the three nominal cases two at once with the check. Its command took 143 CPU s and 94 s wall on a shared machine, and with the sizing above it fails at 240 um.
 
 ## Threshold of a merged device
 
