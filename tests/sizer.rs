@@ -6,7 +6,7 @@ use std::process::Command;
 
 use serde_json::Value;
 
-use kunquadsizer::sizer::bias::{self, Branches, Start, Widths};
+use kunquadsizer::sizer::bias::{self, Branches, Start};
 use kunquadsizer::sizer::error::SizerError;
 use kunquadsizer::sizer::formulas::{self, ResistorModel};
 use kunquadsizer::sizer::report::worst;
@@ -372,18 +372,7 @@ impl Lookup for Flat {
 fn supply_current_at_125_c_by_hand() {
     let section = resistor_section();
     let model = ResistorModel { section: &section };
-    let widths = Widths {
-        pair_um: 100.0,
-        pair_length_um: 0.15,
-        quad_um: 50.0,
-        quad_length_um: 0.15,
-        tail_um: 60.0,
-        tail_length_um: 0.5,
-        reference_um: 10.0,
-        cascode_um: 20.0,
-        rf_replica_um: 10.0,
-        lo_replica_um: 10.0,
-    };
+    let widths = common::widths();
     let branches = |temp: Option<f64>| {
         let ohm = |length: f64| model.stripe_ohm(5.73, length, Passive::Typical, temp);
         Branches {

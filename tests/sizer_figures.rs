@@ -7,7 +7,7 @@ use std::process::{Command, Output};
 
 use serde_json::Value;
 
-use kunquadsizer::sizer::bias::{self, Branches, Start, Widths};
+use kunquadsizer::sizer::bias::{self, Branches, Start};
 use kunquadsizer::sizer::design::{Cap, Fet, Res};
 use kunquadsizer::sizer::error::SizerError;
 use kunquadsizer::sizer::inputs::{Corner, Design, Limits};
@@ -259,18 +259,7 @@ impl Lookup for CountedFlat {
 
 #[test]
 fn bias_solver_stops_once_settled() {
-    let widths = Widths {
-        pair_um: 100.0,
-        pair_length_um: 0.15,
-        quad_um: 50.0,
-        quad_length_um: 0.15,
-        tail_um: 60.0,
-        tail_length_um: 0.5,
-        reference_um: 10.0,
-        cascode_um: 20.0,
-        rf_replica_um: 10.0,
-        lo_replica_um: 10.0,
-    };
+    let widths = common::widths();
     let branches = Branches {
         load: 1000.0,
         reference: 10000.0,

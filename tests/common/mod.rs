@@ -1,3 +1,4 @@
+use kunquadsizer::sizer::bias::Widths;
 use kunquadsizer::sizer::error::SizerError;
 use kunquadsizer::sizer::table::Curve;
 
@@ -17,4 +18,20 @@ pub fn flat_curve() -> Result<Curve, SizerError> {
         ],
     )
     .map_err(SizerError::model)
+}
+
+/// Device widths of the bias solver's tests, in um
+pub fn widths() -> Widths {
+    Widths {
+        pair_um: 100.0,
+        pair_length_um: 0.15,
+        quad_um: 50.0,
+        quad_length_um: 0.15,
+        tail_um: 60.0,
+        tail_length_um: 0.5,
+        reference_um: 10.0,
+        cascode_um: 20.0,
+        rf_replica_um: 10.0,
+        lo_replica_um: 10.0,
+    }
 }
