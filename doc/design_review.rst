@@ -487,7 +487,7 @@ After the sizer landed, a reviewer with no part in it read the sizer, the benche
      - high
      - The conversion bench runs 1.65 us at a step held at 50 ps and fits the decay of the IF ports from 0.65 us. KLU is selected for every run through the configuration's [spice] options. The degeneration is one stripe of 200 x 0.36 um instead of four of 50 x 0.36 um, at the same body area, so the schematic holds 22 resistor instances instead of 25.
      - One conversion run at tt takes 29.9 CPU s and one quiescent run 13.5 s; KLU against Sparse gives the same gain and IIP3 at tt, ss_cold, ff_hot and two samples. ``benches/studies/conversion_forms.py`` and the note "Conversion and quiescent benches". The whole sign-off and the two-core CI run are timed in the note "Sizer and whole-block schematic", section "Time step and run time".
-     - done: 19 min 57 s for a clean-clone ``.ci/run`` on 2 cores
+     - done: 24 min 14 s for a clean-clone ``.ci/run`` on 2 cores (commit a1c7824, 19 min 57 s before the prediction at six corners and the commutation check)
    * - B1 (extracted block)
      - With Magic's rc netlists of both arrays in place of M1 to M8, one run of the short conversion bench took 481 CPU s against 34.5 s on the schematic, and one quiescent run 216 s against 13.0 s, so the sign-off's 46 conversion and 46 quiescent runs would take 534 CPU minutes. Magic's capacitance-only netlists with the fingers merged run in the schematic's time, but against the rc netlists they read the gain 0.65 dB high, IIP3 0.72 dB low, the supply current 2.2 % high and the LO-to-IF isolation 52.8 dB high, because they lack the wiring resistance beside the degeneration and under the tails, and the imbalance of the two sides.
      - high

@@ -20,7 +20,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
     make          # sizes the block and builds its schematic and the GDS of every array into build/
     make check    # runs the tests and the layout checks, signs off, then checks the extracted arrays and the sizer's predictions
 
-`.ci/run` installs the Python packages of `requirements.txt` (KLayout, NumPy, SciPy and pytest) and calls `make check`, which takes about 10 minutes on 8 cores and 20 minutes on 2, most of it the 46 conversion and 46 quiescent runs of the sign-off. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
+`.ci/run` installs the Python packages of `requirements.txt` (KLayout, NumPy, SciPy and pytest) and calls `make check`, which takes about 11 minutes on 8 cores and 25 minutes on 2, most of it the 46 conversion and 46 quiescent runs of the sign-off. The Rust toolchain, ngspice, Magic, Netgen, KLayout and the sky130 kit under `$PDK_ROOT` come with the machine.
 
 ## Sign-off
 

@@ -148,14 +148,14 @@ The offset sigma is 3.54 mV against the sizer's 2.74 mV (loads 2.18 mV, quad 1.6
 
 The conversion bench runs 1.65 us at a step held at 50 ps and fits the decay of the IF ports, and the quiescent bench runs 0.15 us. The choice of the step, the fit and the cost of one run are in the note "Conversion and quiescent benches". The quad alone reads the same commutation efficiency at a 20 ps and a 10 ps step (note "Studies on bare branches").
 
-The `make check` of the working tree that became this commit took 11 min 15 s of wall time on 8 cores, with a mutation run on 3 of them, and 49 min 50 s of user CPU time, a build of the tool in a fresh copy included. Its sign-off spent 411 s of wall time on the 92 bench runs, the six operating points of `make check-prediction` took a few seconds, and `make check-commutation` ran three quad-alone runs in 116 CPU s.
+The `make check` of the working tree that became this commit took 11 min 15 s of wall time on 8 cores, with a mutation run on 3 of them, and 49 min 50 s of user CPU time, a build of the tool in a fresh copy included. Its sign-off spent 411 s of wall time on the 92 bench runs, and `make check-commutation` ran three quad-alone runs in 116 CPU s.
 
 | Run | Wall time | CPU time |
 |---|---|---|
 | `make check` in a copy of the working tree, 8 cores shared | 675 s, spec 411 s | 2990 s user, 55 s system |
-| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone (2 cores) | TWO_CORE_TIME | |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone (2 cores) | 1454 s (24 min 14 s), spec 1111 s | 2688 s user, 54 s system |
 
-TWO_CORE_NOTE
+The two-core run (commit a1c7824) fetched and built the tool's crates from an empty HOME and ended with exit 0 and SIGNOFF OPEN. Two short test builds ran on the machine beside it, not pinned away from its cores. The two-core time is two fifths of the 60-minute budget, before the block's extracted netlists enter the benches. Its three quad-alone runs of `make check-commutation` took 120 CPU s.
 
 ## Area
 
