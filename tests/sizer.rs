@@ -6,6 +6,7 @@ use std::process::Command;
 
 use serde_json::Value;
 
+use common::design_copy;
 use kunquadsizer::sizer::bias::{self, Branches, Start};
 use kunquadsizer::sizer::error::SizerError;
 use kunquadsizer::sizer::formulas::{self, ResistorModel};
@@ -27,32 +28,12 @@ fn close(value: f64, expected: f64, tolerance: f64) {
 }
 
 fn size(design: &Path, out: &Path) -> (bool, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_kunquadsizer"))
-        .args([
-            "size",
-            design.to_str().unwrap(),
-            "--out",
-            out.to_str().unwrap(),
-        ])
-        .output()
-        .unwrap();
+    let output = common::run_size(design, out);
     (
         output.status.success(),
         String::from_utf8_lossy(&output.stdout).into_owned(),
         String::from_utf8_lossy(&output.stderr).into_owned(),
     )
-}
-
-/// A copy of the design file with text replaced, each replacement found exactly once
-fn design_copy(folder: &Path, changes: &[(&str, &str)]) -> PathBuf {
-    let mut text = std::fs::read_to_string(DESIGN).unwrap();
-    for (old, new) in changes {
-        assert_eq!(text.matches(old).count(), 1, "{old:?} in the design file");
-        text = text.replace(old, new);
-    }
-    let path = folder.join("gilbert_mixer.toml");
-    std::fs::write(&path, text).unwrap();
-    path
 }
 
 /// A copy of a file with text replaced, each replacement found at least once

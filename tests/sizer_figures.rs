@@ -3,7 +3,6 @@ mod common;
 use std::cell::Cell;
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
 
 use serde_json::Value;
 
@@ -36,21 +35,9 @@ fn number(value: &Value) -> f64 {
         .unwrap_or_else(|| panic!("{value} is not a number"))
 }
 
-fn run_size(design: &Path, out: &Path) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_kunquadsizer"))
-        .args([
-            "size",
-            design.to_str().unwrap(),
-            "--out",
-            out.to_str().unwrap(),
-        ])
-        .output()
-        .unwrap()
-}
-
 fn sized(design: &Path, folder: &Path) -> Value {
     let out = folder.join("sizing");
-    let output = run_size(design, &out);
+    let output = common::run_size(design, &out);
     assert!(
         output.status.success(),
         "{}",
@@ -63,18 +50,8 @@ fn sized(design: &Path, folder: &Path) -> Value {
 
 /// The design file with each change made exactly once, written into the folder
 fn design_copy(folder: &Path, changes: &[(String, String)]) -> PathBuf {
-    let mut text = std::fs::read_to_string(DESIGN).unwrap();
-    for (old, new) in changes {
-        assert_eq!(
-            text.matches(old.as_str()).count(),
-            1,
-            "{old:?} in the design file"
-        );
-        text = text.replace(old.as_str(), new);
-    }
-    let path = folder.join("gilbert_mixer.toml");
-    std::fs::write(&path, text).unwrap();
-    path
+    let changes: Vec<(&str, &str)> = changes.iter().map(|(old, new)| (old.as_str(), new.as_str())).collect();
+    common::design_copy(folder, &changes)
 }
 
 fn locked_tt() -> Corner {
@@ -341,7 +318,7 @@ fn limits_without_a_tt_corner_are_refused_with_a_message() {
         ],
     );
 
-    let output = run_size(&design, &folder.path().join("sizing"));
+    let output = common::run_size(&design, &folder.path().join("sizing"));
     let message = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(1), "{message}");
     assert!(!message.contains("panicked"), "{message}");

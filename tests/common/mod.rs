@@ -1,3 +1,6 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
 use kunquadsizer::sizer::bias::Widths;
 use kunquadsizer::sizer::error::SizerError;
 use kunquadsizer::sizer::table::Curve;
@@ -34,4 +37,29 @@ pub fn widths() -> Widths {
         rf_replica_um: 10.0,
         lo_replica_um: 10.0,
     }
+}
+
+/// `kunquadsizer size` of a design file into a folder
+pub fn run_size(design: &Path, out: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_kunquadsizer"))
+        .args([
+            "size",
+            design.to_str().unwrap(),
+            "--out",
+            out.to_str().unwrap(),
+        ])
+        .output()
+        .unwrap()
+}
+
+/// A copy of the design file with text replaced, each replacement found exactly once
+pub fn design_copy(folder: &Path, changes: &[(&str, &str)]) -> PathBuf {
+    let mut text = std::fs::read_to_string("designs/gilbert_mixer.toml").unwrap();
+    for (old, new) in changes {
+        assert_eq!(text.matches(old).count(), 1, "{old:?} in the design file");
+        text = text.replace(old, new);
+    }
+    let path = folder.join("gilbert_mixer.toml");
+    std::fs::write(&path, text).unwrap();
+    path
 }
