@@ -119,10 +119,7 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
         "routing_fraction": design.area.routing_fraction,
         "total_um2": report::round(area_um2),
     });
-    predictions_json["dc_state_corner"] = json!(format!(
-        "{} with the card's coefficient",
-        hottest.corner.name
-    ));
+    predictions_json["dc_state_corner"] = json!(report::corner_label(hottest, true));
     let document = json!({
         "kit": crate::process::sky130::KIT,
         "block": block,

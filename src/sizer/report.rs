@@ -341,11 +341,7 @@ pub fn predictions(
 ) -> Value {
     let plain = &tt.plain;
     let (entry, heated) = least.least_headroom();
-    let headroom_corner = if heated {
-        format!("{} with the card's coefficient", least.corner.name)
-    } else {
-        least.corner.name.clone()
-    };
+    let headroom_corner = corner_label(least, heated);
     let devices = if heated { &least.heated.headroom } else { &least.plain.headroom };
     json!({
         "corner": tt.corner.name,
@@ -538,9 +534,9 @@ pub fn rows(inputs: &RowInputs) -> Result<(Vec<Row>, Vec<String>), SizerError> {
                 let (corner, plain) = worst(predictions, |p| p.supply_ma(), false);
                 let (heated, with_coefficient) = worst(predictions, |p| p.supply_with_coefficient_ma(), false);
                 let (name, supply) = if with_coefficient > plain {
-                    (format!("{} with the card's coefficient", heated.corner.name), with_coefficient)
+                    (corner_label(heated, true), with_coefficient)
                 } else {
-                    (corner.corner.name.clone(), plain)
+                    (corner_label(corner, false), plain)
                 };
                 if margin(spec, supply, supply) < 0.0 {
                     return Err(fails(&format!("supply current at {name} is above the row"), supply, 0.0));
