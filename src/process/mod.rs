@@ -1,6 +1,7 @@
 //! Process modules: layers, the rules the tiler needs and the unit geometry.
 
 pub mod sky130;
+pub mod wiring;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Layer {

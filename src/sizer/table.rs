@@ -13,6 +13,7 @@ pub struct DeviceTable {
     pub nfet_01v8: Nfet,
     pub res_xhigh_po: Resistor,
     pub cap_mim_m3_1: Capacitor,
+    pub wiring: crate::process::wiring::Wiring,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -24,6 +25,39 @@ pub struct Nfet {
     pub mc_geometries: Vec<[f64; 2]>,
     pub mc_sigma_mv: Vec<f64>,
     pub lengths: Vec<Length>,
+    pub junctions: Vec<Junction>,
+}
+
+/// Drain junction capacitance of one corner against the reverse bias
+#[derive(Debug, Clone, Deserialize)]
+pub struct Junction {
+    pub corner: String,
+    pub process: String,
+    pub temp_c: f64,
+    pub reverse_v: Vec<f64>,
+    pub area_ff_per_um2: Vec<f64>,
+    pub perimeter_ff_per_um: Vec<f64>,
+}
+
+impl Junction {
+    /// Linear between the grid points; a bias outside the grid is an error
+    pub fn ff(&self, reverse_v: f64, area_um2: f64, perimeter_um: f64) -> Result<f64, String> {
+        let grid = &self.reverse_v;
+        let index = grid
+            .windows(2)
+            .position(|pair| reverse_v >= pair[0] && reverse_v <= pair[1])
+            .ok_or_else(|| {
+                format!(
+                    "a junction at {reverse_v:.3} V of reverse bias lies outside the table's {:.2} to {:.2} V ({})",
+                    grid[0],
+                    grid[grid.len() - 1],
+                    self.corner
+                )
+            })?;
+        let share = (reverse_v - grid[index]) / (grid[index + 1] - grid[index]);
+        let at = |values: &[f64]| values[index] + share * (values[index + 1] - values[index]);
+        Ok(area_um2 * at(&self.area_ff_per_um2) + perimeter_um * at(&self.perimeter_ff_per_um))
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -441,6 +475,23 @@ impl DeviceTable {
                 ),
             );
         }
+        for (index, junction) in self.nfet_01v8.junctions.iter().enumerate() {
+            let grid = &junction.reverse_v;
+            let sized = grid.len() >= 2
+                && junction.area_ff_per_um2.len() == grid.len()
+                && junction.perimeter_ff_per_um.len() == grid.len();
+            let rising = grid.windows(2).all(|pair| pair[1] > pair[0]);
+            let positive = junction.area_ff_per_um2.iter().chain(&junction.perimeter_ff_per_um).all(|value| *value > 0.0);
+            if !(sized && rising && positive) {
+                return fail(
+                    &format!("nfet_01v8.junctions[{index}]"),
+                    "needs a rising reverse_v grid of two points or more and a positive capacitance at each".into(),
+                );
+            }
+        }
+        if let Err(message) = self.wiring.check() {
+            return fail("wiring", message);
+        }
         Ok(())
     }
 
@@ -502,6 +553,19 @@ impl DeviceTable {
             .ok_or_else(|| {
                 SizerError::model(format!(
                     "nfet L {length_um} um: the table has no such length"
+                ))
+            })
+    }
+
+    pub fn junction(&self, condition: &Condition) -> Result<&Junction, SizerError> {
+        self.nfet_01v8
+            .junctions
+            .iter()
+            .find(|entry| entry.process == condition.process && (entry.temp_c - condition.temp_c).abs() < 1e-9)
+            .ok_or_else(|| {
+                SizerError::model(format!(
+                    "the table has no junctions at {} {} C",
+                    condition.process, condition.temp_c
                 ))
             })
     }

@@ -55,6 +55,13 @@ SATURATION_MARGIN_V = 0.05
 LARGE_UM = (10.0, 10.0)
 LARGE_FINGERS = 2
 
+# JUNCTIONS
+# At 125 C and no bias the drain's own diode conducts and adds a charge that is no junction, so the grid
+# starts at 0.2 V, below every node of the mixer that carries a junction.
+JUNCTION_REVERSE_V = (0.2, 0.35, 0.5, 0.75, 1.0, 1.4, 1.9)
+JUNCTION_AREA_UM2 = 100.0
+JUNCTION_PERIMETER_UM = 100.0
+
 # MONTE CARLO
 MC_PAIRS = 200
 MC_SEED = 1
@@ -75,6 +82,30 @@ CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 CAP_SIZES_UM = ((5.0, 5.0), (10.0, 10.0), (20.0, 20.0), (40.0, 10.0), (30.0, 30.0))
 PASSIVE_CORNERS = {"typical": "typ", "low": "low", "high": "high"}
 PASSIVE_FILES = {"typical": "nom", "low": "low", "high": "high"}
+
+# WIRING
+MAGIC_TECH = Path("sky130A/libs.tech/magic/sky130A.tech")
+# Type lists of the extract section onto the layers that the arrays draw. Wells and the metals above
+# met3 have no counterpart, so their lines are passed over.
+TYPE_LAYERS = {
+    "allactivenonfet": ("diff",),
+    "allactive": ("diff", "gate"),
+    "*poly": ("poly",),
+    "allpolynonfet": ("poly",),
+    "allpolynonres": ("poly", "gate"),
+    "allli": ("li1",),
+    "allm1": ("met1",),
+    "allm2": ("met2",),
+    "allm3": ("met3",),
+}
+PLANE_LAYERS = {
+    "active": ("diff", "gate", "poly"),
+    "locali": ("li1",),
+    "metal1": ("met1",),
+    "metal2": ("met2",),
+    "metal3": ("met3",),
+}
+WIRING_LAYERS = ("poly", "li1", "met1", "met2", "met3")
 
 
 class CharacteriseError(Exception):
@@ -427,6 +458,37 @@ def capacitance_figures(folder):
     return lengths, large / (LARGE_UM[0] * LARGE_UM[1])
 
 
+# JUNCTIONS
+# At 125 C and no bias the drain's own diode conducts and adds a charge that is no junction, so the grid
+# starts at 0.2 V, below every node of the mixer that carries a junction.
+def junction_points():
+    lines = []
+    for index, reverse in enumerate(JUNCTION_REVERSE_V):
+        for bench, area, perimeter in (("base", 0, 0), ("area", JUNCTION_AREA_UM2, 0),
+                                       ("perimeter", 0, JUNCTION_PERIMETER_UM)):
+            lines.append(f"xj_{bench}_{index} junction_bench reverse={reverse:g} area={area:g} perimeter={perimeter:g}")
+    return lines
+
+
+def junction_figures(folder):
+    ac = read_raw(folder / "ac.raw")
+    omega = 2 * math.pi * vector(ac, "frequency", "ac.raw").real[0]
+
+    def drain(bench, index):
+        return -vector(ac, f"i(v.xj_{bench}_{index}.vdrain)", "ac.raw")[0].imag / omega * 1e15
+
+    area, perimeter = [], []
+    for index, reverse in enumerate(JUNCTION_REVERSE_V):
+        base = drain("base", index)
+        area.append((drain("area", index) - base) / JUNCTION_AREA_UM2)
+        perimeter.append((drain("perimeter", index) - base) / JUNCTION_PERIMETER_UM)
+    if min(area) <= 0 or min(perimeter) <= 0:
+        raise CharacteriseError(f"{folder}: a junction capacitance of the wrong sign")
+    if any(later > earlier for earlier, later in zip(area, area[1:])):
+        raise CharacteriseError(f"{folder}: the area capacitance rises with the reverse bias")
+    return {"area_ff_per_um2": area, "perimeter_ff_per_um": perimeter}
+
+
 # PASSIVES
 def passive_points():
     lines = [f"xr_l{label(length)} res_bench length={length:g}" for length in RES_LENGTHS_UM]
@@ -564,6 +626,156 @@ def pair_figures(folder, card):
     }
 
 
+# WIRING COEFFICIENTS
+def magic_tech():
+    if "PDK_ROOT" not in os.environ:
+        raise CharacteriseError("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"], MAGIC_TECH)
+    if not path.is_file():
+        raise CharacteriseError(f"no Magic technology file at {path}")
+    return path
+
+
+def extract_style(path):
+    """The first style of the extract section in its first variant, which Magic takes when the
+    extraction names none, and the numbered lines that apply to it."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error}")
+    lines = [line.split("#", 1)[0].rstrip() for line in text.splitlines()]
+    start = next((number for number, line in enumerate(lines) if line == "extract"), None)
+    if start is None:
+        raise CharacteriseError(f"{path}: no extract section")
+    end = next((number for number in range(start + 1, len(lines)) if lines[number] == "end"), None)
+    if end is None:
+        raise CharacteriseError(f"{path}: the extract section has no end")
+
+    style = variant = None
+    applying = True
+    selected = []
+    for number in range(start + 1, end):
+        words = lines[number].split()
+        if not words:
+            continue
+        if words[0] == "style":
+            if style is not None:
+                break
+            if len(words) == 2:
+                variant = ""
+            elif len(words) == 4 and words[2] == "variants":
+                variant = words[3].split(",")[0]
+            else:
+                raise CharacteriseError(f"{path}:{number + 1}: cannot read the style line")
+            style = words[1] + variant
+        elif style is None:
+            raise CharacteriseError(f"{path}:{number + 1}: {words[0]} before the first style")
+        elif words[0] == "variants":
+            if len(words) != 2:
+                raise CharacteriseError(f"{path}:{number + 1}: cannot read the variants line")
+            names = words[1].split(",")
+            applying = variant in names or "*" in names
+        elif applying:
+            selected.append((number + 1, words))
+    if style is None:
+        raise CharacteriseError(f"{path}: the extract section has no style")
+    return style, selected
+
+
+def wiring_coefficients(path, name):
+    """Magic's capacitance coefficients for the drawn layers, in um, aF/um2 and aF/um."""
+    style, lines = extract_style(path)
+
+    def value(number, word):
+        try:
+            result = float(word)
+        except ValueError:
+            result = math.nan
+        if not math.isfinite(result) or result < 0:
+            raise CharacteriseError(f"{path}:{number}: cannot read the coefficient '{word}'")
+        return result
+
+    def arguments(number, words, counts):
+        if len(words) - 1 not in counts:
+            raise CharacteriseError(f"{path}:{number}: {words[0]} with {len(words) - 1} arguments")
+        return words[1:]
+
+    def layers(number, types, plane):
+        if plane not in PLANE_LAYERS:
+            return ()
+        found = TYPE_LAYERS.get(types)
+        if found is None or not set(found) <= set(PLANE_LAYERS[plane]):
+            raise CharacteriseError(f"{path}:{number}: unknown types {types} on plane {plane}")
+        return found
+
+    def wiring(number, found):
+        if not set(found) <= set(WIRING_LAYERS):
+            raise CharacteriseError(f"{path}:{number}: the arrays' model has no coefficient for {', '.join(found)}")
+        return found
+
+    units = halo = None
+    planes, area, perimeter, sidewall, overlaps, fringes = {}, {}, {}, {}, {}, []
+    for number, words in lines:
+        keyword = words[0]
+        if keyword == "units":
+            units = arguments(number, words, (1,))[0]
+        elif keyword == "sidehalo":
+            halo = value(number, arguments(number, words, (1,))[0])
+        elif keyword == "planeorder":
+            plane, order = arguments(number, words, (2,))
+            if not order.isdigit():
+                raise CharacteriseError(f"{path}:{number}: cannot read the plane order '{order}'")
+            planes.update({layer: int(order) for layer in PLANE_LAYERS.get(plane, ())})
+        elif keyword in ("defaultareacap", "defaultperimeter"):
+            words = arguments(number, words, (3, 5))
+            coefficient = value(number, words[-1])
+            target = area if keyword == "defaultareacap" else perimeter
+            target.update({layer: coefficient for layer in wiring(number, layers(number, words[0], words[1]))})
+        elif keyword == "defaultsidewall":
+            words = arguments(number, words, (3, 4))
+            coefficient = value(number, words[2])
+            offset = value(number, words[3]) if len(words) == 4 else 0.0
+            sidewall.update({layer: (coefficient, offset) for layer in wiring(number, layers(number, words[0], words[1]))})
+        elif keyword in ("defaultoverlap", "defaultsideoverlap"):
+            words = arguments(number, words, (5,))
+            coefficient = value(number, words[4])
+            upper = wiring(number, layers(number, words[0], words[1]))
+            lower = layers(number, words[2], words[3])
+            for first in upper:
+                for second in lower:
+                    # Magic keeps the first overlap of a pair of types and adds every fringe
+                    if keyword == "defaultoverlap":
+                        overlaps.setdefault((first, second), coefficient)
+                    else:
+                        fringes.append((first, second, coefficient))
+        elif keyword in ("areacap", "perimc", "overlap", "sidewall", "sideoverlap"):
+            raise CharacteriseError(f"{path}:{number}: {keyword} is not read, only its default form")
+
+    if units != "microns":
+        raise CharacteriseError(f"{path}: style {style} does not give its coefficients in microns")
+    if halo is None or halo <= 0:
+        raise CharacteriseError(f"{path}: style {style} has no side halo")
+    known = [layer for plane in PLANE_LAYERS.values() for layer in plane]
+    for layer in known:
+        if layer not in planes:
+            raise CharacteriseError(f"{path}: style {style} has no plane order for {layer}")
+    for layer in WIRING_LAYERS:
+        for what, found in (("area", area), ("perimeter", perimeter), ("sidewall", sidewall)):
+            if layer not in found:
+                raise CharacteriseError(f"{path}: style {style} has no {what} coefficient for {layer}")
+    return {
+        "source": f"{name}, extract style {style}",
+        "halo_um": halo,
+        "planes": {layer: planes[layer] for layer in known},
+        "layers": {layer: {"area_af_per_um2": area[layer], "perimeter_af_per_um": perimeter[layer],
+                           "sidewall_af_per_um": sidewall[layer][0], "sidewall_offset_um": sidewall[layer][1]}
+                   for layer in WIRING_LAYERS},
+        "overlaps": [{"top": top, "bottom": bottom, "af_per_um2": coefficient}
+                     for (top, bottom), coefficient in overlaps.items()],
+        "fringes": [{"edge": edge, "onto": onto, "af_per_um": coefficient} for edge, onto, coefficient in fringes],
+    }
+
+
 # TABLE WRITER
 def number(value):
     text = f"{float(value):.6g}"
@@ -658,6 +870,24 @@ def write_table(path, figures):
                     ]
                     lines += [f"{key} = {numbers(table[key])}" for key in TABLE_ARRAYS]
 
+    for corner, (process, temperature) in CORNERS.items():
+        junction = figures["junctions"][corner]
+        lines += ["", "[[nfet_01v8.junctions]]"]
+        if corner == TYPICAL_CORNER:
+            lines += [
+                "# Drain junction capacitance of an off device against its reverse bias, from the AC drain current",
+                f"# at 1 MHz: the change with ad of {JUNCTION_AREA_UM2:g} um2 and with pd of {JUNCTION_PERIMETER_UM:g} um "
+                "on a W 10 L 0.5 um, nf 2 device.",
+            ]
+        lines += [
+            f'corner = "{corner}"',
+            f'process = "{process}"',
+            f"temp_c = {temperature}",
+            f"reverse_v = {numbers(JUNCTION_REVERSE_V)}",
+            f"area_ff_per_um2 = {numbers(junction['area_ff_per_um2'])}",
+            f"perimeter_ff_per_um = {numbers(junction['perimeter_ff_per_um'])}",
+        ]
+
     typical = passives["typical"]
     hot, cold = typical["resistors"][125], typical["resistors"][-40]
     fitted = ", ".join(f"{length:g}" for length in RES_LENGTHS_UM)
@@ -702,8 +932,37 @@ def write_table(path, figures):
         f"mc_pairs = {MC_PAIRS}",
         f"mc_geometries = {geometries([CAP_PAIR_UM])}",
     ]
+    lines += wiring_lines(figures["wiring"])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def wiring_lines(wiring):
+    lines = [
+        "",
+        "[wiring]",
+        "# Magic's coefficients for the layers that the arrays draw, in the extraction style that Magic takes",
+        "# when none is named. Area terms are in aF/um2, and perimeter, sidewall and fringe terms in aF/um.",
+        "# Two facing edges of one layer at spacing s couple by sidewall L / (s + offset), and the fringe of",
+        "# an edge reaches the other layers and the substrate up to halo_um, or to the next edge of its layer.",
+        "# Diffusion takes the taps, and gate is the channel under poly, which couples as poly from above.",
+        f'source = "{wiring["source"]}"',
+        f"halo_um = {number(wiring['halo_um'])}",
+        "",
+        "[wiring.planes]",
+        "# Magic's plane order, from the substrate up",
+    ]
+    lines += [f"{layer} = {order}" for layer, order in wiring["planes"].items()]
+    for layer, entry in wiring["layers"].items():
+        lines += ["", f"[wiring.layers.{layer}]"]
+        lines += [f"{key} = {number(value)}" for key, value in entry.items()]
+    for entry in wiring["overlaps"]:
+        lines += ["", "[[wiring.overlaps]]", f'top = "{entry["top"]}"', f'bottom = "{entry["bottom"]}"',
+                  f"af_per_um2 = {number(entry['af_per_um2'])}"]
+    for entry in wiring["fringes"]:
+        lines += ["", "[[wiring.fringes]]", f'edge = "{entry["edge"]}"', f'onto = "{entry["onto"]}"',
+                  f"af_per_um = {number(entry['af_per_um'])}"]
+    return lines
 
 
 # TABLE READER
@@ -740,6 +999,14 @@ SCHEMA = {
                 **{key: FLOATS for key in TABLE_ARRAYS},
             }],
         }],
+        "junctions": [{
+            "corner": str,
+            "process": str,
+            "temp_c": int,
+            "reverse_v": FLOATS,
+            "area_ff_per_um2": FLOATS,
+            "perimeter_ff_per_um": FLOATS,
+        }],
     },
     "res_xhigh_po": {
         "model": str,
@@ -763,6 +1030,15 @@ SCHEMA = {
         "mismatch_pct_um_mc": float,
         "mc_pairs": int,
         "mc_geometries": GEOMETRY,
+    },
+    "wiring": {
+        "source": str,
+        "halo_um": float,
+        "planes": {layer: int for plane in PLANE_LAYERS.values() for layer in plane},
+        "layers": {layer: {"area_af_per_um2": float, "perimeter_af_per_um": float, "sidewall_af_per_um": float,
+                           "sidewall_offset_um": float} for layer in WIRING_LAYERS},
+        "overlaps": [{"top": str, "bottom": str, "af_per_um2": float}],
+        "fringes": [{"edge": str, "onto": str, "af_per_um": float}],
     },
 }
 
@@ -846,7 +1122,35 @@ def read_table(path):
             found.append(key)
         if len(found) != len(set(found)) or set(found) != expected:
             raise TableError(f"{path}: L {entry['length_um']:g} does not hold each corner, vsb and vds once")
+    junctions = [entry["corner"] for entry in nfet["junctions"]]
+    if sorted(junctions) != sorted(CORNERS):
+        raise TableError(f"{path}: the junctions do not hold each corner once")
+    for entry in nfet["junctions"]:
+        if not (len(entry["reverse_v"]) == len(entry["area_ff_per_um2"]) == len(entry["perimeter_ff_per_um"])):
+            raise TableError(f"{path}: the junctions at {entry['corner']} have arrays of unequal length")
+    check_wiring(table["wiring"], path)
     return table
+
+
+def check_wiring(wiring, path):
+    planes = wiring["planes"]
+    if wiring["halo_um"] <= 0:
+        raise TableError(f"{path}: wiring.halo_um is not positive")
+    for layer, entry in wiring["layers"].items():
+        if any(value < 0 for value in entry.values()) or entry["area_af_per_um2"] == 0:
+            raise TableError(f"{path}: wiring.layers.{layer} has a coefficient below zero or no area term")
+    overlaps = {(entry["top"], entry["bottom"]) for entry in wiring["overlaps"]}
+    fringes = {(entry["edge"], entry["onto"]) for entry in wiring["fringes"]}
+    for pairs, what in ((overlaps, "overlap"), (fringes, "fringe")):
+        for first, second in pairs:
+            if first not in WIRING_LAYERS or second not in planes or planes[first] == planes[second]:
+                raise TableError(f"{path}: wiring has a {what} of {first} and {second}")
+    for layer in WIRING_LAYERS:
+        for other in planes:
+            if planes[other] < planes[layer] and (layer, other) not in overlaps:
+                raise TableError(f"{path}: wiring has no overlap of {layer} over {other}")
+            if planes[other] != planes[layer] and (layer, other) not in fringes:
+                raise TableError(f"{path}: wiring has no fringe of {layer} onto {other}")
 
 
 # SUMMARY
@@ -876,6 +1180,12 @@ def summary(figures, elapsed):
     print(f"res_xhigh_po {mc['res_pct_um']:.3f} % um against the card's {card['res'] * 100:.3f}")
     print(f"cap_mim_m3_1 {mc['cap_pct_um']:.3f} % um against the card's {card['cap'] * 100:.3f}")
 
+    print("\nDRAIN JUNCTIONS, REVERSE BIAS " + ", ".join(f"{reverse:g}" for reverse in JUNCTION_REVERSE_V) + " V")
+    for corner in CORNERS:
+        junction = figures["junctions"][corner]
+        print(f"{corner:<8} area " + " ".join(f"{value:.3f}" for value in junction["area_ff_per_um2"])
+              + " fF/um2, perimeter " + " ".join(f"{value:.4f}" for value in junction["perimeter_ff_per_um"]) + " fF/um")
+
     print("\nPASSIVES AT 27 C")
     for corner in PASSIVE_CORNERS:
         passives = figures["passives"][corner]
@@ -898,6 +1208,7 @@ def characterise(scratch, jobs):
         "card": card,
         "resistor_card": resistor,
         "tc1": {corner: resistor["tc1"][0] + resistor["tc1"][1] * card_sheet(corner) for corner in PASSIVE_CORNERS},
+        "wiring": wiring_coefficients(magic_tech(), f"$PDK_ROOT/{MAGIC_TECH}"),
     }
 
     room = [f".temp {CORNERS[TYPICAL_CORNER][1]}"]
@@ -907,6 +1218,9 @@ def characterise(scratch, jobs):
         sweeps = {corner: pool.submit(run, scratch / f"sweep_{corner}", DECKS / "nfet_sweep.sp",
                                       models(process, "typ") + [f".temp {temperature}"], sweep_points())
                   for corner, (process, temperature) in CORNERS.items()}
+        junctions = {corner: pool.submit(run, scratch / f"junction_{corner}", DECKS / "nfet_junction.sp",
+                                         models(process, "typ") + [f".temp {temperature}"], junction_points())
+                     for corner, (process, temperature) in CORNERS.items()}
         capacitance = pool.submit(run, scratch / "capacitance", DECKS / "nfet_capacitance.sp",
                                   models(TYPICAL_CORNER, "typ") + room, capacitance_points())
         passives = {corner: pool.submit(run, scratch / f"passives_{corner}", DECKS / "passives.sp",
@@ -914,6 +1228,7 @@ def characterise(scratch, jobs):
                     for corner, swap in PASSIVE_CORNERS.items()}
 
         figures["tables"] = {corner: corner_tables(job.result()) for corner, job in sweeps.items()}
+        figures["junctions"] = {corner: junction_figures(job.result()) for corner, job in junctions.items()}
         figures["capacitance"], figures["cox_measured"] = capacitance_figures(capacitance.result())
         figures["passives"] = {corner: passive_figures(job.result(), resistor["length_offset_um"])
                                for corner, job in passives.items()}
