@@ -28,6 +28,15 @@ enum Command {
     },
     /// Print the gate resistance of every device as drawn
     Gates { sizing: PathBuf },
+    /// Print each net's wiring capacitance and each device's junctions and terminal resistances as drawn
+    Parasitics {
+        sizing: PathBuf,
+        #[arg(long, default_value = "tech/sky130/devices.toml")]
+        devices: PathBuf,
+        /// also write the figures as JSON
+        #[arg(long)]
+        json: Option<PathBuf>,
+    },
     /// Size the block from its design file and write its sizing file
     Size {
         design: PathBuf,
@@ -42,6 +51,7 @@ fn main() -> ExitCode {
         Command::Netlist { sizing, out } => write_netlists(&sizing, &out),
         Command::Layout { sizing, out } => write_layouts(&sizing, &out),
         Command::Gates { sizing } => print_gates(&sizing),
+        Command::Parasitics { sizing, devices, json } => print_parasitics(&sizing, &devices, json.as_deref()),
         Command::Size { design, out } => size(&design, &out),
     };
     match result {
@@ -107,6 +117,41 @@ fn print_gates(sizing: &Path) -> Result<(), String> {
                 figure.total_ohm
             );
         }
+    }
+    Ok(())
+}
+
+fn print_parasitics(sizing: &Path, devices: &Path, json: Option<&Path>) -> Result<(), String> {
+    let block = sizing::read(sizing).map_err(|error| error.to_string())?;
+    let table = sizer::table::DeviceTable::read(devices).map_err(|error| error.to_string())?;
+    let wiring = &table.wiring;
+    let arrays = block
+        .arrays
+        .iter()
+        .map(|array| layout::parasitics::array(array, wiring))
+        .collect::<Result<Vec<_>, _>>()?;
+    for array in &arrays {
+        println!("{:<12} {:<8} {:>12} {:>10}  coupling (fF)", "array", "net", "substrate_fF", "total_fF");
+        for net in &array.nets {
+            let coupling: Vec<String> = net.coupling_ff.iter().map(|(other, ff)| format!("{other} {ff:.2}")).collect();
+            println!("{:<12} {:<8} {:>12.2} {:>10.2}  {}", array.name, net.net, net.substrate_ff, net.total_ff(), coupling.join(", "));
+        }
+        println!(
+            "{:<12} {:<7} {:>8} {:>8} {:>8} {:>8} {:>9} {:>9} {:>10}",
+            "array", "device", "ad_um2", "as_um2", "pd_um", "ps_um", "drain_ohm", "gate_ohm", "source_ohm"
+        );
+        for device in &array.devices {
+            println!(
+                "{:<12} {:<7} {:>8.2} {:>8.2} {:>8.2} {:>8.2} {:>9.3} {:>9.3} {:>10.3}",
+                array.name, device.device, device.ad_um2, device.as_um2, device.pd_um, device.ps_um,
+                device.drain_ohm, device.gate_ohm, device.source_ohm
+            );
+        }
+    }
+    if let Some(path) = json {
+        let text = serde_json::to_string_pretty(&layout::parasitics::to_json(&arrays, &wiring.source)).unwrap() + "\n";
+        std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))?;
+        println!("wrote {}", path.display());
     }
     Ok(())
 }

@@ -1,8 +1,12 @@
 //! Layout of the matched arrays: common-centroid order, placement, wiring and rings.
 
+pub mod capacitance;
+pub mod connect;
 pub mod draw;
 pub mod gate;
 pub mod geometry;
+pub mod parasitics;
+pub mod terminals;
 pub mod tiler;
 
 use std::path::Path;

@@ -102,6 +102,10 @@ pub const MET2_SHEET_MOHM: i64 = 125;
 pub const POLY_LICON_MOHM: i64 = 152_000;
 pub const MCON_MOHM: i64 = 9_300;
 pub const VIA1_MOHM: i64 = 4_500;
+/// ndiff and li1 sheets, and one licon on diffusion
+pub const NDIFF_SHEET_MOHM: i64 = 120_000;
+pub const LI_SHEET_MOHM: i64 = 12_800;
+pub const DIFF_LICON_MOHM: i64 = 185_000;
 
 pub fn nm(value_um: f64) -> i64 {
     (value_um * 1000.0).round() as i64
