@@ -41,8 +41,35 @@ fn quad_gates_meet_the_coupled_lo_nets() {
     assert_eq!(&find("XM4")[1..5], ["IFP_INT", "LO_GN", "B", "VSS"]);
     assert_eq!(&find("XM5")[1..5], ["A", "RF_GP", "SA", "VSS"]);
     // six units of 5 um fingers: twelve fingers, 60 um in all
-    assert_eq!(&find("XM1")[6..], ["W=60", "L=0.15", "nf=12"]);
-    assert_eq!(&find("XM7")[6..], ["W=120", "L=0.5", "nf=12"]);
+    assert_eq!(&find("XM1")[6..9], ["W=60", "L=0.15", "nf=12"]);
+    assert_eq!(&find("XM7")[6..9], ["W=120", "L=0.5", "nf=12"]);
+}
+
+#[test]
+fn matched_devices_carry_the_drawn_junctions() {
+    let text = written("tests/cases/block_sizing.json");
+    let lines = instances(&text);
+    let find = |name: &str| lines.iter().find(|l| l[0] == name).unwrap_or_else(|| panic!("{name}")).clone();
+    // A 5 um column holds 1.4 um2 and 10.56 um, shared by the gates on either side. M1 owns its
+    // six drain columns, and its twelve source sides take eight columns, because each quad row
+    // starts and ends its A island with M1.
+    assert_eq!(&find("XM1")[9..], ["ad=8.4", "as=11.2", "pd=63.36", "ps=84.48"]);
+    assert_eq!(&find("XM2")[9..], ["ad=8.4", "as=8.4", "pd=63.36", "ps=63.36"]);
+    // The tails share every column, each of 2.8 um2 and 20.56 um at 10 um.
+    assert_eq!(&find("XM7")[9..], ["ad=16.8", "as=16.8", "pd=123.36", "ps=123.36"]);
+    // The bias devices are not drawn by the tiler.
+    assert_eq!(find("XMREF").len(), 9);
+}
+
+#[test]
+fn an_array_that_cannot_be_drawn_fails() {
+    let (_folder, path) = variant(|value| {
+        for device in value["arrays"][0]["devices"].as_array_mut().unwrap() {
+            device["finger_width_um"] = 1.0.into();
+        }
+    });
+    let error = block::subcircuit(&path).unwrap_err();
+    assert!(error.contains("cannot hold 4 source and drain tracks"), "{error}");
 }
 
 #[test]

@@ -178,6 +178,8 @@ def measure_width(path, f_lo, f_rf, start=START, length=LENGTH, step=STEP):
 
 
 # BLOCK SIZES
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
 def schematic_sizes(path):
     elements = {}
     for line in Path(path).read_text().splitlines():
@@ -195,8 +197,11 @@ def schematic_sizes(path):
             raise SystemExit(f"{path}: {name} is {found[0]} {found[1]}, the deck draws {nodes} {model}")
         return found[2]
 
+    # The deck draws the quad without its junctions, whose areas differ between the devices of the
+    # drawn array, so only the sizes are held alike.
     def same(names, nodes, model):
-        values = [element(name, nodes(name), model) for name in names]
+        values = [{key: value for key, value in element(name, nodes(name), model).items() if key not in JUNCTIONS}
+                  for name in names]
         if any(value != values[0] for value in values):
             raise SystemExit(f"{path}: {' '.join(names)} differ in size, the deck draws them alike")
         return values[0]

@@ -8,6 +8,8 @@ use serde::Deserialize;
 use serde_json::Value;
 
 use super::number;
+use crate::layout::terminals::{self, Terminals};
+use crate::layout::tiler;
 
 /// Ports of the block, in the order of its symbol
 pub const PORTS: [&str; 10] = ["VDD", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IFP_INT", "IFN_INT"];
@@ -87,13 +89,30 @@ pub fn present(path: &Path) -> Result<bool, String> {
 }
 
 /// The mixer as one flat subcircuit: every matched device as a single kit instance with its
-/// fingers in nf, each resistor stripe as an instance of its own, so that no multiplier is used.
+/// fingers in nf and the junctions of its drawn array, each resistor stripe as an instance of its
+/// own, so that no multiplier is used.
 pub fn subcircuit(path: &Path) -> Result<String, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: cannot read the sizing file ({error})", path.display()))?;
     let mut deserializer = serde_json::Deserializer::from_str(&text);
     let file: BlockFile = serde_path_to_error::deserialize(&mut deserializer)
         .map_err(|error| format!("{}: {}: {}", path.display(), error.path(), error.inner()))?;
     write(&file, path).map_err(|message| format!("{}: {message}", path.display()))
+}
+
+/// Drain and source diffusion of every matched device as its array draws it
+fn junctions(path: &Path) -> Result<BTreeMap<(String, String), Terminals>, String> {
+    let block = crate::sizing::read(path).map_err(|error| match error.key.as_str() {
+        "" => error.message,
+        key => format!("{key}: {}", error.message),
+    })?;
+    let mut found = BTreeMap::new();
+    for array in &block.arrays {
+        let plan = tiler::plan(array)?;
+        for device in terminals::array(array, &plan)? {
+            found.insert((array.name.clone(), device.device.clone()), device);
+        }
+    }
+    Ok(found)
 }
 
 fn write(file: &BlockFile, source: &Path) -> Result<String, String> {
@@ -106,11 +125,14 @@ fn write(file: &BlockFile, source: &Path) -> Result<String, String> {
 
     // MATCHED ARRAYS
     for array in &file.arrays {
-        for (port, _) in &array.block_nets {
+        for port in array.block_nets.keys() {
             if !array.ports.contains(port) {
                 return Err(format!("{}: block_nets names {port}, which is not a port", array.name));
             }
         }
+    }
+    let junctions = junctions(source)?;
+    for array in &file.arrays {
         let net = |name: &str| array.block_nets.get(name).cloned().unwrap_or_else(|| name.to_string());
         writeln!(text, "* {}", array.name).unwrap();
         for device in &array.devices {
@@ -120,15 +142,22 @@ fn write(file: &BlockFile, source: &Path) -> Result<String, String> {
             let fingers = 2 * device.units;
             let nodes = [net(&device.drain), net(&device.gate), net(&device.source), net(&device.bulk)];
             unique(&mut names, &device.name)?;
+            let drawn = junctions
+                .get(&(array.name.clone(), device.name.clone()))
+                .ok_or_else(|| format!("{}: {} is not drawn", array.name, device.name))?;
             writeln!(
                 text,
-                "X{} {} {} W={} L={} nf={}",
+                "X{} {} {} W={} L={} nf={} ad={} as={} pd={} ps={}",
                 device.name,
                 nodes.join(" "),
                 device.model,
                 number(device.finger_width_um * fingers as f64),
                 number(device.length_um),
-                fingers
+                fingers,
+                number(drawn.ad_um2),
+                number(drawn.as_um2),
+                number(drawn.pd_um),
+                number(drawn.ps_um)
             )
             .unwrap();
             nets.extend(nodes);

@@ -41,6 +41,7 @@ def sized_corner(name):
         "cgd_pair_ff": 45.0, "cgd_quad_ff": 30.0,
         "gain_db": 16.0, "gain_int_db": 17.0,
         "gain_with_card_coefficient_db": 16.1, "gain_int_with_card_coefficient_db": 17.1,
+        "figures": {"drawn": {"gain_db": 14.8, "gain_int_db": 15.7}},
         "bias": {"corner": name,
                  "currents_ma": {"tail": 0.75, "supply": 1.7, "reference": 0.075, "rf_replica": 0.031,
                                  "lo_replica": 0.031, "tails": 1.5},
@@ -459,7 +460,8 @@ def test_operating_point_at_the_projects_own_corner(sized, real_corners, tmp_pat
         by_hand = figures[f"{device}_id"] * figures[f"{device}_gm_over_id"]
         assert abs(figures[f"{device}_gm"] - by_hand) <= 1e-6 * abs(by_hand)
         assert 5 < figures[f"{device}_gm_over_id"] < 30
-    assert figures["m7_id"] == pytest.approx(figures["m5_id"], rel=1e-6)
+    # the drawn junctions at SA leak a few nA at 125 C
+    assert figures["m7_id"] == pytest.approx(figures["m5_id"], rel=1e-5)
     assert 0 < figures["v_sa"] < figures["v_a"] < figures["v_ifp_int"] < 1.89
 
 
@@ -508,3 +510,38 @@ def test_unparsed_schematic_line_fails(sized, tmp_path, extra):
     broken.write_text(schematic.read_text().replace(".ends gilbert_mixer", f"{extra}\n.ends gilbert_mixer"))
     with pytest.raises(prediction.PredictionFailure, match="cannot parse|second instance"):
         prediction.schematic_devices(broken)
+
+
+# GAIN WITH THE DRAWN ARRAYS
+@pytest.mark.parametrize("simulated, passed", [(14.8 - 20 * math.log10(1.249), True),
+                                               (14.8 - 20 * math.log10(1.251), False)])
+def test_drawn_gain_held_to_the_extracted_run(simulated, passed):
+    figures = prediction.predictions(SIZING)["ff_hot_1v89"]["figures"]
+    rows = prediction.drawn_rows("ff_hot_1v89", figures, {"gain_db": simulated, "gain_int_db": 15.7})
+    assert [row.group for row in rows] == [prediction.PREDICTION] * 2
+    assert held(rows, "gain_db, drawn arrays").passed is passed
+    assert held(rows, "gain_int_db, drawn arrays").passed
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_worst_drawn_gain_names_its_corner(first):
+    figures = prediction.predictions(SIZING)
+    gains = [("tt", 14.0), ("ff_hot_1v89", 13.0)]
+    if first:
+        gains.reverse()
+    rows = [row for corner, gain in gains
+            for row in prediction.drawn_rows(corner, figures[corner]["figures"], {"gain_db": gain, "gain_int_db": 15.7})]
+    assert prediction.worst(rows).corner == "ff_hot_1v89"
+
+
+def test_extracted_run_read_from_its_own_netlist(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "gain_db,tt,15.9,dB,schematic\ngain_db,tt,14.1,dB,extracted\n")
+    (tmp_path / "conversion" / "tt").mkdir(parents=True)
+    (tmp_path / "conversion" / "tt" / "post.log").write_text("gain_db = 14.1\ngain_int_db = 15.0\n")
+    assert prediction.read_conversion(tmp_path, "extracted") == {"tt": {"gain_db": 14.1, "gain_int_db": 15.0}}
+    with pytest.raises(prediction.PredictionFailure, match="not one run"):
+        prediction.read_conversion(tmp_path, "schematic")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ngain_db,tt,15.9,dB,schematic\n")
+    with pytest.raises(prediction.PredictionFailure, match="no gain_db row on the extracted netlist"):
+        prediction.read_conversion(tmp_path, "extracted")

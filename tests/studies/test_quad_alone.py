@@ -407,3 +407,16 @@ def test_quiet_ngspice_failure(quad, tmp_path, monkeypatch, body, message):
     with pytest.raises(SystemExit, match=message):
         quad.simulate(tmp_path / "scratch", "nominal_w60", [], parameters, quad.measure_width)
     assert not stale.exists()
+
+
+def test_quad_junctions_may_differ_but_sizes_may_not(quad, tmp_path):
+    path = schematic(tmp_path / "block.spice")
+    text = path.read_text()
+    junctions = text.replace("XM1 IFP_INT LO_GP A VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24",
+                             "XM1 IFP_INT LO_GP A VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=24 ad=16.8 as=19.6 pd=126.72 ps=147.84")
+    path.write_text(junctions)
+    assert quad.schematic_sizes(path)["quad_w"] == "120"
+    path.write_text(junctions.replace("XM2 IFN_INT LO_GN A VSS sky130_fd_pr__nfet_01v8 W=120",
+                                      "XM2 IFN_INT LO_GN A VSS sky130_fd_pr__nfet_01v8 W=125"))
+    with pytest.raises(SystemExit, match="differ in size"):
+        quad.schematic_sizes(path)
