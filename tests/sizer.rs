@@ -602,14 +602,14 @@ fn the_design_is_sized_and_netlisted() {
 
 #[test]
 fn a_gain_no_size_meets_is_refused() {
-    // the best figure named is the design's own gain at its worst corner
+    // the best figure named is the design's own gain with its drawn arrays at its worst corner
     let folder = tempfile::tempdir().unwrap();
     let document = sized(&design_copy(folder.path(), &[]), folder.path());
     let worst = document["corners"]
         .as_array()
         .unwrap()
         .iter()
-        .flat_map(|corner| [corner["gain_db"].as_f64().unwrap(), corner["gain_with_card_coefficient_db"].as_f64().unwrap()])
+        .flat_map(|corner| [corner["gain_drawn_db"].as_f64().unwrap(), corner["gain_drawn_with_card_coefficient_db"].as_f64().unwrap()])
         .fold(f64::INFINITY, f64::min);
     let best = format!("(best {worst:.2} dB");
 
@@ -707,11 +707,16 @@ fn a_pair_at_gm_over_id_20_sizes() {
     let document = sized(&design, folder.path());
     close(tt_corner(&document)["figures"]["gm_over_id"].as_f64().unwrap(), 20.0, 0.05);
 
-    // with the tails' drains at 0.22 V the request is refused by a margin, not by the table's range
+    // with the tails' drains at 0.22 V and 10 tail units the request is refused by a margin, not by
+    // the table's range
     let folder = tempfile::tempdir().unwrap();
     let design = design_copy(
         folder.path(),
-        &[("gm_over_id = 18.0", "gm_over_id = 20.0"), ("tail_drain_v = 0.25", "tail_drain_v = 0.22")],
+        &[
+            ("gm_over_id = 18.0", "gm_over_id = 20.0"),
+            ("tail_drain_v = 0.25", "tail_drain_v = 0.22"),
+            (TAIL_UNITS, "\nunits = 10 "),
+        ],
     );
     let message = refused(&design, folder.path(), &["kunquadsizer: error: headroom_margin_v: "]);
     assert!(!message.contains("table"), "{message}");
@@ -752,7 +757,7 @@ fn supply_ceiling_at_tt() {
 #[test]
 fn missing_design_key() {
     let folder = tempfile::tempdir().unwrap();
-    let design = design_copy(folder.path(), &[("tail_ma = 0.75 ", "# tail_ma = 0.75 ")]);
+    let design = design_copy(folder.path(), &[("tail_ma = 0.6 ", "# tail_ma = 0.6 ")]);
     refused(
         &design,
         folder.path(),
@@ -763,7 +768,7 @@ fn missing_design_key() {
 #[test]
 fn unknown_design_key() {
     let folder = tempfile::tempdir().unwrap();
-    let design = design_copy(folder.path(), &[("tail_ma = 0.75 ", "tail_mA = 0.75 ")]);
+    let design = design_copy(folder.path(), &[("tail_ma = 0.6 ", "tail_mA = 0.6 ")]);
     refused(
         &design,
         folder.path(),

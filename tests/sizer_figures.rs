@@ -329,12 +329,13 @@ fn limits_without_a_tt_corner_are_refused_with_a_message() {
 // AREA
 
 #[test]
-fn area_counts_each_block_device_once() {
+fn area_counts_each_block_device_once_with_the_capacitors_over_the_rest() {
     let folder = tempfile::tempdir().unwrap();
     let document = sized(Path::new(DESIGN), folder.path());
-    let mut footprints = 0.0;
+    let (mut capacitors, mut covered) = (0.0, 0.0);
     for device in document["devices"].as_array().unwrap() {
-        footprints += match device["kind"].as_str().unwrap() {
+        let group = if device["kind"] == "capacitor" { &mut capacitors } else { &mut covered };
+        *group += match device["kind"].as_str().unwrap() {
             "resistor" => resistor_area_um2(&Res {
                 model: device["model"].as_str().unwrap().to_string(),
                 width_um: number(&device["width_um"]),
@@ -353,8 +354,11 @@ fn area_counts_each_block_device_once() {
         };
     }
     let area = &document["predictions"]["area"];
+    close(number(&area["capacitors_um2"]), capacitors, 1e-5);
+    close(number(&area["under_capacitors_um2"]), covered, 1e-5);
     let outside_arrays = number(&area["devices_um2"]) - number(&area["arrays_um2"]);
-    close(outside_arrays, footprints, 1e-5);
+    close(outside_arrays, capacitors.max(covered), 1e-5);
+    assert!(capacitors > covered, "the design's capacitors should cover the rest ({capacitors} against {covered})");
 }
 
 // BIAS CURRENTS
@@ -434,4 +438,53 @@ fn sized_bias_currents_come_from_the_design_densities() {
         design.budget.tail_ma * ratio,
         1e-5,
     );
+}
+
+#[test]
+fn block_footprint_is_the_larger_of_the_capacitors_and_what_they_cover() {
+    use kunquadsizer::sizer::report::BlockArea;
+    let area = |capacitors_um2, covered_um2| BlockArea { capacitors_um2, covered_um2 }.footprint_um2();
+    close(area(9000.0, 2500.0), 9000.0, 1e-12);
+    close(area(2500.0, 9000.0), 9000.0, 1e-12);
+}
+
+// DRAWN PARASITICS
+
+#[test]
+fn drawn_degeneration_adds_the_pair_sources_wiring_by_hand() {
+    let folder = tempfile::tempdir().unwrap();
+    let document = sized(Path::new(DESIGN), folder.path());
+    let drawn = &document["predictions"]["drawn"];
+    let source_ohm = number(&drawn["pair_source_ohm"]);
+    assert!(source_ohm > 0.5 && source_ohm < 20.0, "{source_ohm} ohm behind the pair's sources");
+    let tt = named(&document["corners"], "tt");
+    let figures = &tt["figures"];
+    let gm = number(&figures["gm_pair_ms"]) * 1e-3;
+    let degeneration = number(&figures["degeneration_ohm"]);
+    // each side sees half of R_DEG and its own sources' drop
+    close(number(&figures["drawn"]["d_deg"]), 1.0 / (1.0 + gm * (degeneration / 2.0 + source_ohm)), 1e-4);
+    close(number(&figures["d_deg"]), 1.0 / (1.0 + gm * degeneration / 2.0), 1e-4);
+}
+
+#[test]
+fn drawn_gain_lies_under_the_schematic_and_holds_the_gain_row() {
+    let folder = tempfile::tempdir().unwrap();
+    let document = sized(Path::new(DESIGN), folder.path());
+    let drawn = &document["predictions"]["drawn"];
+    for corner in document["corners"].as_array().unwrap() {
+        let (schematic, with_arrays) = (number(&corner["gain_db"]), number(&corner["gain_drawn_db"]));
+        assert!(with_arrays < schematic - 0.3, "{}: {with_arrays} against {schematic} dB", corner["name"]);
+        let figures = &corner["figures"];
+        assert!(number(&figures["drawn"]["rf_input_ff"]) > number(&figures["rf_input_ff"]) + number(&drawn["rf_gate_ff"]) - 1e-3);
+        let factor = number(&figures["drawn"]["node_model_factor"]);
+        assert!(factor > 0.7 && factor < 1.0, "{}: node factor {factor}", corner["name"]);
+    }
+    let row = document["rows"].as_array().unwrap().iter().find(|row| row["name"] == "gain_db").unwrap();
+    let least = document["corners"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .flat_map(|corner| [number(&corner["gain_drawn_db"]), number(&corner["gain_drawn_with_card_coefficient_db"])])
+        .fold(f64::INFINITY, f64::min);
+    close(number(&row["predicted"]), least, 1e-4);
 }

@@ -2,9 +2,11 @@
 
 pub mod bias;
 pub mod design;
+pub mod drawn;
 pub mod error;
 pub mod formulas;
 pub mod inputs;
+pub mod node;
 pub mod predict;
 pub mod report;
 pub mod table;
@@ -58,12 +60,44 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
         ));
     }
 
-    // SIZES AND PREDICTIONS
+    // SIZES AND THE SCHEMATIC'S BIAS
     let sized = design::size(&design, &table, limits.tt(), &design.devices)?;
+    let schematic = limits
+        .corners
+        .iter()
+        .map(|corner| predict::corner(&design, &table, &sized, corner, None))
+        .collect::<Result<Vec<Prediction>, _>>()?;
+    let hottest_tail_ma = schematic
+        .iter()
+        .map(|prediction| prediction.point_with_coefficient.tail_a * 1e3)
+        .fold(f64::MIN, f64::max);
+
+    // ARRAYS, READ BACK AS THE NETLISTER AND THE TILER READ THEM
+    let arrays = report::arrays(&sized, hottest_tail_ma);
+    let arrays_text = serde_json::to_string(
+        &json!({"kit": crate::process::sky130::KIT, "block": block, "arrays": arrays}),
+    )
+    .unwrap();
+    let parsed = sizing::parse(&target, &arrays_text)
+        .map_err(|error| SizerError::model(format!("the sized arrays are refused: {error}")))?;
+    let mut array_area_um2 = 0.0;
+    let mut parasitics = Vec::new();
+    for array in &parsed.arrays {
+        let failed = |message: String| SizerError::model(format!("{}: {message}", array.name));
+        let cell = layout::array_cell(array).map_err(failed)?;
+        let bounds = cell
+            .bounds()
+            .ok_or_else(|| SizerError::model(format!("{} draws nothing", array.name)))?;
+        array_area_um2 += bounds.width() as f64 * bounds.height() as f64 * 1e-6;
+        parasitics.push(layout::parasitics::array(array, &table.wiring).map_err(failed)?);
+    }
+    let drawn = drawn::gather(&parsed.arrays, &parasitics)?;
+
+    // PREDICTIONS WITH THE DRAWN ARRAYS
     let predictions = limits
         .corners
         .iter()
-        .map(|corner| predict::corner(&design, &table, &sized, corner))
+        .map(|corner| predict::corner(&design, &table, &sized, corner, Some(&drawn)))
         .collect::<Result<Vec<Prediction>, _>>()?;
     let tt = predictions.iter().find(|p| p.corner.name == "tt").unwrap();
     let least = report::least_headroom(&predictions).unwrap();
@@ -77,25 +111,8 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
         })
         .unwrap();
     let offset = report::Offset::new(&sized);
-
-    // ARRAYS, READ BACK AS THE NETLISTER AND THE TILER READ THEM
-    let arrays = report::arrays(&sized, hottest.point_with_coefficient.tail_a * 1e3);
-    let arrays_text = serde_json::to_string(
-        &json!({"kit": crate::process::sky130::KIT, "block": block, "arrays": arrays}),
-    )
-    .unwrap();
-    let parsed = sizing::parse(&target, &arrays_text)
-        .map_err(|error| SizerError::model(format!("the sized arrays are refused: {error}")))?;
-    let mut array_area_um2 = 0.0;
-    for array in &parsed.arrays {
-        let cell = layout::array_cell(array)
-            .map_err(|message| SizerError::model(format!("{}: {message}", array.name)))?;
-        let bounds = cell
-            .bounds()
-            .ok_or_else(|| SizerError::model(format!("{} draws nothing", array.name)))?;
-        array_area_um2 += bounds.width() as f64 * bounds.height() as f64 * 1e-6;
-    }
-    let device_area_um2 = array_area_um2 + report::block_area_um2(&sized);
+    let block_area = report::block_area(&sized);
+    let device_area_um2 = array_area_um2 + block_area.footprint_um2();
     let area_um2 = device_area_um2 * (1.0 + design.area.routing_fraction);
 
     let (rows, warnings) = report::rows(&report::RowInputs {
@@ -115,10 +132,13 @@ pub fn run(design_path: &Path, out: &Path) -> Result<Outcome, SizerError> {
     let mut predictions_json = report::predictions(tt, &sized, &offset, least, &quad_alone);
     predictions_json["area"] = json!({
         "arrays_um2": report::round(array_area_um2),
+        "capacitors_um2": report::round(block_area.capacitors_um2),
+        "under_capacitors_um2": report::round(block_area.covered_um2),
         "devices_um2": report::round(device_area_um2),
         "routing_fraction": design.area.routing_fraction,
         "total_um2": report::round(area_um2),
     });
+    predictions_json["drawn"] = report::drawn(&drawn);
     predictions_json["dc_state_corner"] = json!(report::corner_label(hottest, true));
     let document = json!({
         "kit": crate::process::sky130::KIT,

@@ -7,6 +7,7 @@ use super::design::Sizing;
 use super::error::SizerError;
 use super::formulas::{self, Commutation, ResistorModel};
 use super::inputs::{Corner, Design};
+use super::node;
 use super::table::{DeviceTable, Lookup, Passive};
 
 /// Gain factors at one RF tone and its IF
@@ -19,6 +20,43 @@ pub struct Tone {
     /// |Z_IF| / R_L with the filter, the quad's output conductance and the port network
     pub if_load: f64,
     pub coupling: f64,
+    pub gain_int_db: f64,
+    pub gain_db: f64,
+}
+
+/// The arrays' drawn parasitics as the gain sees them, from the tiler's geometry
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Drawn {
+    /// wiring on an RF gate net, with its partner gate counted twice because the two swing in antiphase
+    pub rf_gate_ff: f64,
+    /// mean drop behind the pair's sources, the mean of M5 and M6
+    pub pair_source_ohm: f64,
+    /// wiring from A to every net but SA and B, over both arrays
+    pub node_ground_ff: f64,
+    /// wiring from A to the pair's own source SA
+    pub node_source_ff: f64,
+    /// wiring from A to B
+    pub node_partner_ff: f64,
+    /// wiring at an IF node to every net but its partner, and to its partner
+    pub if_ground_ff: f64,
+    pub if_partner_ff: f64,
+    /// drain and source diffusion at A (M5's drain, the sources of M1 and M2) and at an IF node
+    pub node_junction_um2: f64,
+    pub node_junction_um: f64,
+    pub if_junction_um2: f64,
+    pub if_junction_um: f64,
+}
+
+/// The gain with the arrays' drawn parasitics, beside the schematic's
+#[derive(Debug, Clone, PartialEq)]
+pub struct DrawnGain {
+    pub degeneration: f64,
+    pub rf_input_ff: f64,
+    /// A's device capacitance with the junctions and wiring, and the gain factor that the node model
+    /// gives for what was added to the schematic's device capacitance
+    pub node_ff: f64,
+    pub node_factor: f64,
+    pub tones: Vec<Tone>,
     pub gain_int_db: f64,
     pub gain_db: f64,
 }
@@ -61,9 +99,16 @@ pub struct Stage {
     pub gain_db: f64,
     pub if_vpk_diff_mv: f64,
     pub headroom: Vec<Headroom>,
+    /// the gain with the arrays' parasitics, once they are drawn
+    pub drawn: Option<DrawnGain>,
 }
 
 impl Stage {
+    /// The gain that the rows hold: with the arrays' parasitics where they are drawn
+    pub fn held_gain_db(&self) -> f64 {
+        self.drawn.as_ref().map(|drawn| drawn.gain_db).unwrap_or(self.gain_db)
+    }
+
     pub fn least_headroom(&self) -> &Headroom {
         self.headroom
             .iter()
@@ -103,9 +148,9 @@ impl Prediction {
         self.point_with_coefficient.supply_a * 1e3
     }
 
-    /// The lower gain of the corner, with and without the card's coefficient
+    /// The lower held gain of the corner, with and without the card's coefficient
     pub fn least_gain_db(&self) -> f64 {
-        self.plain.gain_db.min(self.heated.gain_db)
+        self.plain.held_gain_db().min(self.heated.held_gain_db())
     }
 
     /// The least headroom of the corner, with and without the card's coefficient, and which it is
@@ -185,6 +230,7 @@ struct Context<'a> {
     corner: &'a Corner,
     widths: Widths,
     lo_input_ff: f64,
+    drawn: Option<&'a Drawn>,
 }
 
 fn stage(
@@ -199,6 +245,7 @@ fn stage(
         corner,
         widths,
         lo_input_ff,
+        drawn,
     } = context;
     let resistors = ResistorModel {
         section: &table.res_xhigh_po,
@@ -244,33 +291,119 @@ fn stage(
     let coupling_f = sizing.if_coupling.farad(mim, corner.cap);
     let params = &corner.params;
     let port = Some((coupling_f, params.r_if_load, params.c_if_load));
-    let mut tones = Vec::new();
-    for rf_hz in [params.f_rf1, params.f_rf2] {
-        let if_hz = (rf_hz - params.f_lo).abs();
-        let node = formulas::node_factor(rf_hz, node_ff * 1e-15, commutation.source_s, pair_gds_s);
-        let rf_divider = formulas::divider(rf_coupling_f, rf_input_ff * 1e-15);
-        let if_load =
-            formulas::if_load_factor(if_hz, load_ohm, filter_f, commutation.output_s, port);
-        let coupling = formulas::coupling(if_hz, coupling_f, params.r_if_load, params.c_if_load);
-        let internal = formulas::conversion_gain(
-            pair_gm_s,
-            load_ohm,
-            commutation.steering,
-            &[degeneration, node, rf_divider, if_load],
-        );
-        tones.push(Tone {
-            rf_hz,
-            if_hz,
-            node,
-            rf_divider,
-            if_load,
-            coupling,
-            gain_int_db: formulas::decibels(internal),
-            gain_db: formulas::decibels(internal * coupling),
-        });
-    }
-    let gain_int_db = tones.iter().map(|tone| tone.gain_int_db).sum::<f64>() / tones.len() as f64;
-    let gain_db = tones.iter().map(|tone| tone.gain_db).sum::<f64>() / tones.len() as f64;
+    let gain_of = |degeneration: f64, rf_input_ff: f64, node: &dyn Fn(f64) -> f64, filter_f: f64| {
+        let mut tones = Vec::new();
+        for rf_hz in [params.f_rf1, params.f_rf2] {
+            let if_hz = (rf_hz - params.f_lo).abs();
+            let node = node(rf_hz);
+            let rf_divider = formulas::divider(rf_coupling_f, rf_input_ff * 1e-15);
+            let if_load =
+                formulas::if_load_factor(if_hz, load_ohm, filter_f, commutation.output_s, port);
+            let coupling = formulas::coupling(if_hz, coupling_f, params.r_if_load, params.c_if_load);
+            let internal = formulas::conversion_gain(
+                pair_gm_s,
+                load_ohm,
+                commutation.steering,
+                &[degeneration, node, rf_divider, if_load],
+            );
+            tones.push(Tone {
+                rf_hz,
+                if_hz,
+                node,
+                rf_divider,
+                if_load,
+                coupling,
+                gain_int_db: formulas::decibels(internal),
+                gain_db: formulas::decibels(internal * coupling),
+            });
+        }
+        let count = tones.len() as f64;
+        let gain_int_db = tones.iter().map(|tone| tone.gain_int_db).sum::<f64>() / count;
+        let gain_db = tones.iter().map(|tone| tone.gain_db).sum::<f64>() / count;
+        (tones, gain_int_db, gain_db)
+    };
+    // JUNCTIONS AND NODE A
+    // Once the arrays are drawn the schematic carries their junctions, so both gains count them. The
+    // capacitance that they and the wiring add at A costs gain through node A's motion over the LO
+    // cycle, which the node model solves; the factor above holds A's own device capacitance.
+    let mut node_model = None;
+    let (junction_node_ff, junction_if_ff) = match drawn {
+        Some(drawn) => {
+            let junction = table.junction(&corner.condition).map_err(label)?;
+            let at = |reverse_v: f64, area_um2: f64, perimeter_um: f64| {
+                junction.ff(reverse_v, area_um2, perimeter_um).map_err(|what| label(SizerError::model(what)))
+            };
+            node_model = Some(node::Node {
+                quad_length_um: widths.quad_length_um,
+                quad_um: widths.quad_um,
+                pair_length_um: widths.pair_length_um,
+                pair_um: widths.pair_um,
+                quad_grid: node::Grid::of(table, &corner.condition, widths.quad_length_um).map_err(label)?,
+                pair_grid: node::Grid::of(table, &corner.condition, widths.pair_length_um).map_err(label)?,
+                vlob: point.vlob,
+                drain_v: point.if_int,
+                a: point.a,
+                sa: point.sa,
+                tail_a,
+                lo_gate_vpk,
+                load_ohm,
+                filter_f,
+                coupling_f,
+                r_if_load: params.r_if_load,
+                c_if_load: params.c_if_load,
+                f_lo: params.f_lo,
+                f_rf: [params.f_rf1, params.f_rf2],
+            });
+            (
+                at(point.a, drawn.node_junction_um2, drawn.node_junction_um)?,
+                at(point.if_int, drawn.if_junction_um2, drawn.if_junction_um)?,
+            )
+        }
+        None => (0.0, 0.0),
+    };
+    let node_loss = |added: node::Added| match &node_model {
+        Some(model) => node::factor(*lookup, model, &added).map_err(label),
+        None => Ok(1.0),
+    };
+    let junction_factor = node_loss(node::Added { ground_f: junction_node_ff * 1e-15, ..Default::default() })?;
+    let filter_f = filter_f + junction_if_ff / 2.0 * 1e-15;
+    let schematic_node = |rf_hz: f64| {
+        junction_factor * formulas::node_factor(rf_hz, node_ff * 1e-15, commutation.source_s, pair_gds_s)
+    };
+    let (tones, gain_int_db, gain_db) = gain_of(degeneration, rf_input_ff, &schematic_node, filter_f);
+
+    // GAIN WITH THE DRAWN ARRAYS
+    // The wiring behind the pair's sources adds to the degeneration, the RF gates' wiring to the
+    // divider's load, and the IF nodes' wiring to the filter: a grounded capacitance counts once on
+    // each side of the IF difference, a capacitance between the two IF nodes twice.
+    let drawn = match drawn {
+        Some(drawn) => {
+            let degeneration =
+                formulas::degeneration_factor(pair_gm_s, degeneration_ohm + 2.0 * drawn.pair_source_ohm);
+            let rf_input_ff = rf_input_ff + drawn.rf_gate_ff;
+            let added = node::Added {
+                ground_f: (junction_node_ff + drawn.node_ground_ff) * 1e-15,
+                source_f: drawn.node_source_ff * 1e-15,
+                partner_f: drawn.node_partner_ff * 1e-15,
+            };
+            let wired_factor = node_loss(added)?;
+            let node = |rf_hz: f64| {
+                wired_factor * formulas::node_factor(rf_hz, node_ff * 1e-15, commutation.source_s, pair_gds_s)
+            };
+            let filter_f = filter_f + (drawn.if_partner_ff + drawn.if_ground_ff / 2.0) * 1e-15;
+            let (tones, gain_int_db, gain_db) = gain_of(degeneration, rf_input_ff, &node, filter_f);
+            Some(DrawnGain {
+                degeneration,
+                rf_input_ff,
+                node_ff: node_ff + (added.ground_f + added.source_f + 2.0 * added.partner_f) * 1e15,
+                node_factor: wired_factor,
+                tones,
+                gain_int_db,
+                gain_db,
+            })
+        }
+        None => None,
+    };
     let if_vpk_diff_mv = formulas::tone_vpk_diff(params.rf_tone_dbm) * 1e3 * 10f64.powf(gain_db / 20.0);
 
     // HEADROOM
@@ -349,6 +482,7 @@ fn stage(
         gain_db,
         if_vpk_diff_mv,
         headroom,
+        drawn,
     })
 }
 
@@ -372,6 +506,7 @@ pub fn corner(
     table: &DeviceTable,
     sizing: &Sizing,
     corner: &Corner,
+    drawn: Option<&Drawn>,
 ) -> Result<Prediction, SizerError> {
     let lookup = table.corner(corner.condition.clone());
     let resistors = ResistorModel {
@@ -411,6 +546,7 @@ pub fn corner(
         corner,
         widths: widths.clone(),
         lo_input_ff: 2.0 * (quad_cgs_formula_ff + quad_cgd_formula_ff),
+        drawn,
     };
     let plain = stage(&context, &point, None)?;
     let heated = stage(&context, &point_with_coefficient, Some(corner.condition.temp_c))?;

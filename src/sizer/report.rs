@@ -8,7 +8,7 @@ use super::design::{Cap, Fet, Res, Sizing, CAPACITOR};
 use super::error::{figure, SizerError};
 use super::formulas::{self, ResistorModel};
 use super::inputs::{Design, Limits, Spec};
-use super::predict::{Headroom, Prediction, QuadAlone, Stage};
+use super::predict::{Drawn, Headroom, Prediction, QuadAlone, Stage, Tone};
 use super::table::{DeviceTable, Passive};
 use crate::process::sky130;
 
@@ -245,9 +245,8 @@ fn headroom_table(entries: &[Headroom]) -> Value {
     )
 }
 
-fn stage(stage: &Stage) -> Value {
-    let tones: Vec<Value> = stage
-        .tones
+fn tones(tones: &[Tone]) -> Vec<Value> {
+    tones
         .iter()
         .map(|tone| {
             json!({
@@ -256,7 +255,21 @@ fn stage(stage: &Stage) -> Value {
                 "gain_int_db": round(tone.gain_int_db), "gain_db": round(tone.gain_db),
             })
         })
-        .collect();
+        .collect()
+}
+
+fn stage(stage: &Stage) -> Value {
+    let drawn = stage.drawn.as_ref().map(|drawn| {
+        json!({
+            "d_deg": round(drawn.degeneration),
+            "rf_input_ff": round(drawn.rf_input_ff),
+            "node_a_ff": round(drawn.node_ff),
+            "node_model_factor": round(drawn.node_factor),
+            "tones": tones(&drawn.tones),
+            "gain_int_db": round(drawn.gain_int_db),
+            "gain_db": round(drawn.gain_db),
+        })
+    });
     json!({
         "load_ohm": round(stage.load_ohm),
         "degeneration_ohm": round(stage.degeneration_ohm),
@@ -269,9 +282,12 @@ fn stage(stage: &Stage) -> Value {
         "quad_output_us": round(stage.commutation.output_s * 1e6),
         "quad_source_ms": round(stage.commutation.source_s * 1e3),
         "d_deg": round(stage.degeneration),
-        "tones": tones,
+        "rf_input_ff": round(stage.rf_input_ff),
+        "node_a_ff": round(stage.node_ff),
+        "tones": tones(&stage.tones),
         "gain_int_db": round(stage.gain_int_db),
         "gain_db": round(stage.gain_db),
+        "drawn": drawn,
         "headroom_v": round(stage.least_headroom().margin_v),
         "headroom": headroom_table(&stage.headroom),
     })
@@ -303,6 +319,8 @@ pub fn corners(predictions: &[Prediction]) -> Value {
                     "gain_db": round(plain.gain_db),
                     "gain_int_with_card_coefficient_db": round(p.heated.gain_int_db),
                     "gain_with_card_coefficient_db": round(p.heated.gain_db),
+                    "gain_drawn_db": p.plain.drawn.as_ref().map(|drawn| round(drawn.gain_db)),
+                    "gain_drawn_with_card_coefficient_db": p.heated.drawn.as_ref().map(|drawn| round(drawn.gain_db)),
                     "isolation_db": round(p.isolation_db),
                     "bias": operating(p),
                     "figures": stage(plain),
@@ -330,6 +348,23 @@ impl Offset {
             sigma_mv: formulas::sum_in_power(&[load_mv, quad_mv, 0.0]),
         }
     }
+}
+
+/// The drawn parasitics that the gain reads, as gathered from both arrays
+pub fn drawn(drawn: &Drawn) -> Value {
+    json!({
+        "rf_gate_ff": round(drawn.rf_gate_ff),
+        "pair_source_ohm": round(drawn.pair_source_ohm),
+        "node_ground_ff": round(drawn.node_ground_ff),
+        "node_source_ff": round(drawn.node_source_ff),
+        "node_partner_ff": round(drawn.node_partner_ff),
+        "if_ground_ff": round(drawn.if_ground_ff),
+        "if_partner_ff": round(drawn.if_partner_ff),
+        "node_junction_um2": round(drawn.node_junction_um2),
+        "node_junction_um": round(drawn.node_junction_um),
+        "if_junction_um2": round(drawn.if_junction_um2),
+        "if_junction_um": round(drawn.if_junction_um),
+    })
 }
 
 pub fn predictions(
@@ -523,13 +558,16 @@ pub fn rows(inputs: &RowInputs) -> Result<(Vec<Row>, Vec<String>), SizerError> {
         let entry = match spec.name.as_str() {
             "gain_db" => {
                 let (corner, gain) = worst(predictions, |p| p.least_gain_db(), true);
-                let name = corner_label(corner, corner.heated.gain_db < corner.plain.gain_db);
+                let name = corner_label(corner, corner.heated.held_gain_db() < corner.plain.held_gain_db());
                 if margin(spec, gain, gain) < budget.gain_margin_db {
                     return Err(fails(&format!("gain at {name} is short of the row plus gain_margin_db"), gain, budget.gain_margin_db));
                 }
                 row(gain, &name, margin(spec, gain, gain))
             }
-            "gain_db_mc" => row(tt.plain.gain_db, &tt.corner.name, margin(spec, tt.plain.gain_db, tt.plain.gain_db)),
+            "gain_db_mc" => {
+                let gain = tt.plain.held_gain_db();
+                row(gain, &tt.corner.name, margin(spec, gain, gain))
+            }
             "supply_ma" => {
                 let (corner, plain) = worst(predictions, |p| p.supply_ma(), false);
                 let (heated, with_coefficient) = worst(predictions, |p| p.supply_with_coefficient_ma(), false);
@@ -641,8 +679,22 @@ pub fn fet_area_um2(fet: &Fet) -> f64 {
         * (fet.fingers as f64 * (fet.length_um + FET_MARGIN_UM) + FET_MARGIN_UM)
 }
 
-/// Device footprints outside the arrays, in um2
-pub fn block_area_um2(s: &Sizing) -> f64 {
+/// Device footprints outside the arrays, in um2: the MIM capacitors, and the resistors and bias
+/// devices that they may cover
+pub struct BlockArea {
+    pub capacitors_um2: f64,
+    pub covered_um2: f64,
+}
+
+impl BlockArea {
+    /// cap_mim_m3_1 is drawn on met3 and its top plate, and the resistors and the bias generator stay
+    /// on poly to met2, so the two groups share one footprint
+    pub fn footprint_um2(&self) -> f64 {
+        self.capacitors_um2.max(self.covered_um2)
+    }
+}
+
+pub fn block_area(s: &Sizing) -> BlockArea {
     let resistors = 2.0 * resistor_area_um2(&s.load)
         + resistor_area_um2(&s.degeneration)
         + 2.0 * resistor_area_um2(&s.rf_gate)
@@ -672,7 +724,10 @@ pub fn block_area_um2(s: &Sizing) -> f64 {
     .iter()
     .map(|fet| fet_area_um2(fet))
     .sum::<f64>();
-    resistors + capacitors + fets
+    BlockArea {
+        capacitors_um2: capacitors,
+        covered_um2: resistors + fets,
+    }
 }
 
 // SUMMARY
@@ -710,15 +765,18 @@ pub fn summary(rows: &[Row], predictions: &[Prediction], offset: &Offset) -> Str
         }
     }
     text += &format!(
-        "\n{:<12} {:>8} {:>8} {:>8} {:>8} {:>9} {:>9} {:>9} {:>9} {:>9}\n",
-        "corner", "gain_db", "with_tc", "int_db", "steering", "quad_us", "supply_ma", "with_tc", "iso_db", "headroom"
+        "\n{:<12} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>9} {:>9} {:>9} {:>9} {:>9}\n",
+        "corner", "gain_db", "with_tc", "drawn_db", "with_tc", "int_db", "steering", "quad_us", "supply_ma", "with_tc", "iso_db", "headroom"
     );
+    let drawn = |stage: &Stage| stage.drawn.as_ref().map(|drawn| drawn.gain_db).unwrap_or(f64::NAN);
     for p in predictions {
         text += &format!(
-            "{:<12} {:>8.2} {:>8.2} {:>8.2} {:>8.3} {:>9.1} {:>9.3} {:>9.3} {:>9.1} {:>9.3}\n",
+            "{:<12} {:>8.2} {:>8.2} {:>8.2} {:>8.2} {:>8.2} {:>8.3} {:>9.1} {:>9.3} {:>9.3} {:>9.1} {:>9.3}\n",
             p.corner.name,
             p.plain.gain_db,
             p.heated.gain_db,
+            drawn(&p.plain),
+            drawn(&p.heated),
             p.plain.gain_int_db,
             p.plain.commutation.steering,
             p.plain.commutation.output_s * 1e6,
