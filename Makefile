@@ -10,7 +10,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 SPICE := $(ARRAYS:%=build/spice/%.spice)
 GDS := $(ARRAYS:%=build/gds/%.gds)
 
-.PHONY: all size netlist layout gates devices check test test-tool test-checks test-tech check-layout check-extracted signoff check-prediction check-commutation clean
+.PHONY: all size netlist layout gates parasitics devices check test test-tool test-checks test-tech check-layout check-extracted check-extracted-benches signoff check-prediction check-commutation clean
 
 all: netlist layout
 
@@ -33,6 +33,9 @@ layout: $(TOOL) $(SIZING)
 gates: $(TOOL) $(SIZING)
 	$(TOOL) gates $(SIZING)
 
+parasitics: $(TOOL) $(SIZING)
+	$(TOOL) parasitics $(SIZING) --json build/parasitics.json
+
 # DEVICE TABLE
 # The table is committed with its generator and rebuilt only on request, because checkout times
 # would otherwise decide whether a clean clone reruns the characterisation.
@@ -40,7 +43,7 @@ devices:
 	$(PYTHON) tech/sky130/characterise.py --out tech/sky130/devices.toml --scratch build/characterise
 
 # CHECKS
-check: test check-layout signoff check-extracted check-prediction check-commutation
+check: test check-layout signoff check-extracted check-extracted-benches check-prediction check-commutation
 
 test: test-tool test-checks test-tech
 
@@ -65,13 +68,23 @@ check-layout: netlist layout gates
 # the netlists with wire resistance of the sign-off run just made
 EXTRACTED := build/signoff/gilbert_mixer/netlists
 
-check-extracted: signoff
+check-extracted: signoff parasitics
+	$(PYTHON) checks/parasitics.py --json build/parasitics.json \
+	  $(foreach array,$(ARRAYS),--netlist $(array)=$(EXTRACTED)/$(array).spice)
 	$(PYTHON) checks/pair_balance.py --netlist $(EXTRACTED)/quad_array.spice --cell quad_array \
 	  --pair IFP_INT:IFN_INT --pair LOP:LON --pair A:B --mirror A:B,LOP:LON --feedthrough LOP:LON/IFP_INT:IFN_INT
 	$(PYTHON) checks/pair_balance.py --netlist $(EXTRACTED)/gm_array.spice --cell gm_array \
 	  --pair A:B --pair RF_GP:RF_GN --pair SA:SB --mirror A:B,RF_GP:RF_GN,SA:SB
 	$(PYTHON) benches/arrays/tail_drop.py --extracted $(EXTRACTED)/gm_array.spice \
 	  --schematic build/spice/gm_array.spice --run-dir build/benches/tail_drop --current-ma 0.8 --corner tt --max-drop-mv 2
+
+# EXTRACTED BENCHES
+# the conversion bench on the block with the lumped arrays, in the run folders of the sign-off just made
+STUDY := build/studies/extracted_arrays
+
+check-extracted-benches: signoff
+	$(PYTHON) benches/studies/extracted_arrays.py --corners tt,ff_hot_1v89 --benches conversion --samples 0 \
+	  --templates build/signoff/gilbert_mixer/spec --jobs 2 --out $(STUDY)
 
 # SIGN-OFF
 # signoff exits 0 on OPEN, so the verdict line is read as well
@@ -82,10 +95,11 @@ signoff: netlist layout
 
 # PREDICTION
 # the sizer's figures at every corner against an operating point and the conversion run of the sign-off just made
-check-prediction: signoff
+check-prediction: signoff check-extracted-benches
 	$(PYTHON) checks/prediction.py --sizing $(SIZING) --schematic build/spice/gilbert_mixer.spice \
 	  --limits signoff/gilbert_mixer.limits.toml --config signoff/gilbert_mixer.toml \
-	  --conversion build/signoff/gilbert_mixer/spec --run-dir build/prediction --pending signoff/pending \
+	  --conversion build/signoff/gilbert_mixer/spec --extracted $(STUDY)/spec --run-dir build/prediction \
+	  --pending signoff/pending \
 	  --row kunquadsizer:sizer:prediction --formula-row kunquadsizer:miss:cgs_formula
 
 # COMMUTATION

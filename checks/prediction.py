@@ -143,6 +143,8 @@ CORNER_FIGURES = {
     "gain_int_db": ("gain_int_db",),
     "gain_card_db": ("gain_with_card_coefficient_db",),
     "gain_int_card_db": ("gain_int_with_card_coefficient_db",),
+    "gain_drawn_db": ("figures", "drawn", "gain_db"),
+    "gain_int_drawn_db": ("figures", "drawn", "gain_int_db"),
     "tail_ma": ("bias", "currents_ma", "tail"),
     "supply_ma": ("bias", "currents_ma", "supply"),
     **{f"{branch}_ma": ("bias", "currents_ma", branch) for branch in REPLICAS},
@@ -423,8 +425,8 @@ def operating_point(schematic, corner, conditions, run_dir):
 
 
 # CONVERSION RUN
-def read_conversion(folder):
-    """gain_db of every corner's schematic row in values.csv, and gain_int_db from the same run's log."""
+def read_conversion(folder, netlist="schematic"):
+    """gain_db of every corner's row on one netlist in values.csv, and gain_int_db from the same run's log."""
     folder = Path(folder)
     values = folder / "values.csv"
     try:
@@ -434,17 +436,17 @@ def read_conversion(folder):
         raise PredictionFailure(f"cannot read the conversion figures {values}: {error}")
     gains = {}
     for record in records:
-        if record.get("row") != "gain_db" or record.get("netlist") != "schematic":
+        if record.get("row") != "gain_db" or record.get("netlist") != netlist:
             continue
         corner = checked_name(record.get("where"), f"{values}: a gain_db row")
         if corner in gains:
-            raise PredictionFailure(f"{values} has two gain_db rows at {corner} on the schematic")
+            raise PredictionFailure(f"{values} has two gain_db rows at {corner} on the {netlist} netlist")
         gain_db = spice.value(record.get("value") or "")
         if gain_db is None:
             raise PredictionFailure(f"{values}: gain_db at {corner} is {record.get('value')!r}, not a number")
         gains[corner] = {"gain_db": gain_db}
     if not gains:
-        raise PredictionFailure(f"{values} has no gain_db row on the schematic")
+        raise PredictionFailure(f"{values} has no gain_db row on the {netlist} netlist")
 
     for corner, figures in gains.items():
         log = folder / "conversion" / corner / "post.log"
@@ -513,6 +515,16 @@ def rows_of(corner, predicted, simulated, gains):
     return rows
 
 
+def drawn_rows(corner, predicted, gains):
+    """The gain with the arrays' drawn parasitics against the block with its extracted arrays."""
+    return [
+        Row(corner, "gain_db, drawn arrays", "dB", predicted["gain_drawn_db"], gains["gain_db"], PREDICTION,
+            decibels=True),
+        Row(corner, "gain_int_db, drawn arrays", "dB", predicted["gain_int_drawn_db"], gains["gain_int_db"],
+            PREDICTION, decibels=True),
+    ]
+
+
 def heading(corner, conditions):
     passives = f"res {conditions['res'] or 'typical'}, cap {conditions['cap'] or 'typical'}"
     return f"{corner}: {conditions['process']}, {conditions['vdd']:g} V, {conditions['temp']:g} C, {passives}"
@@ -578,6 +590,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/gilbert_mixer.limits.toml", help="the locked corners")
     parser.add_argument("--config", default="signoff/gilbert_mixer.toml", help="the project's own corners")
     parser.add_argument("--conversion", required=True, help="the spec folder of a signoff run of the conversion bench")
+    parser.add_argument("--extracted", help="the spec folder of the study of the block with its extracted arrays")
     parser.add_argument("--run-dir", default="build/prediction")
     parser.add_argument("--pending")
     parser.add_argument("--row", help="the pending row of every held figure but the Cgs by formula")
@@ -594,6 +607,11 @@ def main(argv=None):
         corners = corner_conditions(args.limits, args.config)
         gains = read_conversion(args.conversion)
         same_corners(predicted, gains)
+        extracted = read_conversion(args.extracted, "extracted") if args.extracted else {}
+        unpredicted = [name for name in extracted if name not in predicted]
+        if unpredicted:
+            raise PredictionFailure(f"the extracted study has corner {', '.join(unpredicted)}, which the sizing"
+                                    " does not predict")
         for name in predicted:
             if name not in corners:
                 raise PredictionFailure(f"neither {args.limits} nor {args.config} has corner {name}")
@@ -605,14 +623,20 @@ def main(argv=None):
             same_schematic(args.conversion, name, args.schematic)
             simulated = operating_point(args.schematic, name, corners[name], Path(args.run_dir) / name)
             rows += rows_of(name, predicted[name]["figures"], simulated, gains[name])
+            if name in extracted:
+                rows += drawn_rows(name, predicted[name]["figures"], extracted[name])
         lines = table(rows, corners)
+        drawn = [row for row in rows if row.figure.endswith("drawn arrays")]
+        if drawn:
+            lines.append(f"worst gain with the drawn arrays: {describe(worst(drawn))}")
         code, closing = verdict(rows, args.pending, {PREDICTION: args.row, FORMULA: args.formula_row})
     except PredictionFailure as failure:
         print(f"prediction FAIL: {failure}")
         return 1
 
     print(f"predicted: {args.sizing}; simulated: an operating point a corner under {args.run_dir},"
-          f" the conversion run in {args.conversion}")
+          f" the conversion run in {args.conversion}"
+          + (f", the extracted arrays' run in {args.extracted}" if args.extracted else ""))
     print("the error of a gain is taken on its voltage ratio")
     print("\n".join(lines))
     print("\n".join(closing))
