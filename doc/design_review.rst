@@ -564,7 +564,7 @@ After the sizer landed, a reviewer with no part in it read the sizer, the benche
 Review of the bench budget and the block's bench netlist
 --------------------------------------------------------
 
-After the short conversion form, the held step, KLU and the lumped netlist of the extracted arrays landed, a reviewer with no part in them read the change and confirmed faults by runs, beside a study of what extraction costs the gain, a peer's sky130 mixer run through the project's benches, and a random draw of 30 mutations (seed 61703, 18 of 29 non-equivalent caught). E1, the gain that the drawn arrays take, is the sizer's next step and stands open here with the figures of the runs below.
+After the short conversion form, the held step, KLU and the lumped netlist of the extracted arrays landed, a reviewer with no part in them read the change and confirmed faults by runs, beside a study of what extraction costs the gain, a peer's sky130 mixer run through the project's benches, and a random draw of 30 mutations (seed 61703, 18 of 29 non-equivalent caught). E1, the gain that the drawn arrays take, is closed by the sizer's gain with the drawn arrays and the design resized for it, with the runs below.
 
 .. list-table:: Findings of the bench-budget review
    :header-rows: 1
@@ -579,9 +579,9 @@ After the short conversion form, the held step, KLU and the lumped netlist of th
    * - E1
      - With Magic's rc netlists of both arrays in place of M1 to M8, the gain is 8.85 dB at ff_hot (10.49 on the schematic) and 9.17 dB at ff_hot_1v89 (10.79), and 13.09 dB at tt (14.84). At tt the review split the loss into wiring capacitance 1.07 dB (A and B 0.57, the RF gates 0.50, the tail nets 0.30, VSS 0.23, each removed alone), wiring resistance 0.66 dB (the tail nets 0.49) and junction areas 0.13 dB. The design meets the gain row on the schematic only.
      - high
-     - Open. The sizer is to count the arrays' drawn parasitics from the tiler's own geometry and the design to hold the row with margin on that prediction at every corner. The sizer note says that the gain row is met on the schematic only.
-     - ``python3 benches/studies/lumped_bounds.py --corners tt,ff_hot,ff_hot_1v89``: 8.850 dB at ff_hot and 9.170 dB at ff_hot_1v89 on the rc arrays, 8.841 and 9.168 dB on the lumped ones (note "Matched arrays", section "Netlist of the block's benches").
-     - open
+     - The tool states each net's wiring capacitance, each device's junctions and each terminal's resistance from its own drawn geometry and the coefficients of the kit's Magic technology file (within 0.5 % of Magic's extraction). The sizer counts them in a second gain at every corner: the sources' drop in the degeneration, the RF gates' wiring in the divider, the IF nodes' wiring in the IF load, and the junctions and wiring at A and B through a model of node A over the LO cycle, whose study (note "Studies on bare branches", section "Capacitance at the common sources") found that A's motion at 2 f_LO, not a divider, costs the gain. The gain row and its margin are held on that gain, which refused the design of commit e451982 (10.37 dB at ff_hot with the coefficient). The design moved to C_RF of 2.5 pF, two stripes of R_DEG and tails of 0.6 mA (note "Sizer and whole-block schematic", section "What moved in the design").
+     - ``make check-extracted`` (checks/parasitics.py: 95 figures, worst -0.48 %). ``make check-prediction``: the gain with the drawn arrays within 0.3 % of the extracted runs of ``make check-extracted-benches`` at tt and ff_hot_1v89. ``python3 benches/studies/extracted_arrays.py --coefficient`` at six corners and 40 samples on the lumped arrays: every binding row met, the least gain 11.249 dB at ff_hot with the card's coefficient (sizer 11.26 dB), supply at most 2.070 mA, offset -9.65 to +9.33 mV at 3 sigma, isolation at least 52.9 dB in every sample (note "Studies on bare branches", section "Extracted arrays at every corner and over the samples"); 10.247 dB there on the design of commit e451982.
+     - done; the block's own wiring comes with its layout
    * - E2
      - The block's schematic is flat, so ``extracted =`` on the arrays never reaches its benches, and lump_wiring.py stopped on a whole block's extraction: an inner net such as SA was "no port of the cell", and a kit resistor line could not be read.
      - high
@@ -591,8 +591,8 @@ After the short conversion form, the held step, KLU and the lumped netlist of th
    * - E3
      - The sizer note said that the gain at ff_hot is held with 0.49 dB to spare. On the drawn arrays it is 8.85 dB.
      - medium
-     - The sizer note states the margin as one of the schematic and gives the gain on the drawn arrays at ff_hot and ff_hot_1v89. E1 records the review's figures.
-     - The note "Sizer and whole-block schematic", section "Schematic over the corners".
+     - The sizer note gives the gain with the drawn arrays beside the schematic's at every corner, and the rows are held on it. E1 records the review's figures.
+     - The note "Sizer and whole-block schematic", sections "Gain with the drawn arrays", "Predicted against simulated at every corner" and "Schematic over the corners".
      - done
    * - E4
      - A record without a decay was accepted or refused by numerical noise: a DC-coupled peer mixer was refused in 17 of 18 runs (6.4 nV of DC against half a floor of 3.6 nV), and the one accepted printed a time constant of 260.9 ns that the circuit lacks. A sizing without a coupling capacitor could not be written.
@@ -680,3 +680,36 @@ After the short conversion form, the held step, KLU and the lumped netlist of th
      - done
 
 Each of the eleven tests was run on a copy of the tree with its mutation applied and failed there, and passes on the tree.
+
+Found while closing E1
+----------------------
+
+.. list-table:: Findings of the work on the drawn parasitics
+   :header-rows: 1
+   :widths: 5 25 7 27 26 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - F1
+     - A Monte Carlo sample of the block with substituted arrays carried other mismatch draws than the same sample of the schematic, because ngspice hands out the draws in the order of the instances and the lumped block wrote them in another order. With seed 2 the lumped M3 took M2's threshold shift, and sample 1 read +0.20 mV of offset against -3.35 mV on the schematic.
+     - high
+     - benches/studies/extracted_arrays.py writes the lumped block's kit instances in the schematic's order and under its names, and refuses a sample run unless an operating point of the schematic and of the extracted block print the same delvto of every transistor and value of every resistor head and MIM capacitor. benches/studies/lumped_bounds.py runs no samples.
+     - tests/studies/test_extracted_arrays.py, including two swapped transistors of the kit that draw other values at seed 2. Every sample run of the full study passed the comparison.
+     - done
+   * - F2
+     - The lumped netlist reads IIP3 0.337 dB above Magic's rc netlist at ff_hot_1v89 on the present sizing, past its bound of 0.3 dB (0.323 dB on the sizing of commit e451982).
+     - low
+     - Listed as kunquadsizer:miss:lumped_iip3 with its figure. The extracted IIP3 is 1.8 dB or more above its row at every corner, and the lumped netlist reads it high.
+     - ``python3 benches/studies/lumped_bounds.py --corners ff_hot_1v89``: gain -0.015 dB, supply -0.70 %, isolation -0.02 dB, IIP3 +0.337 dB against the rc netlist.
+     - listed miss
+   * - F3
+     - The brief for the terminal resistances took Magic's gate terminal to stop at the gate edge. Magic places it at the middle of the finger and counts the poly from there to each bar, about 60 % of M5's 13.1 ohm.
+     - low
+     - The drawn gate figure follows Magic, and the note "Matched arrays" says that it is not the gate resistance of ``kunquadsizer gates``. The sizer's gain does not use the gate figures.
+     - checks/parasitics.py holds every gate figure, the worst -0.10 %.
+     - done
+

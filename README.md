@@ -10,6 +10,7 @@ The tool is one Rust crate with a library and a command-line program. The sizer 
 | `kunquadsizer netlist SIZING --out build/spice` | a SPICE subcircuit of each array, one instance a gate finger, and `gilbert_mixer.spice`, the whole block as one flat subcircuit |
 | `kunquadsizer layout SIZING --out build/gds` | a GDS of each array, with every port labelled on met1 |
 | `kunquadsizer gates SIZING` | the gate resistance of every device, from the drawn geometry |
+| `kunquadsizer parasitics SIZING --json FILE` | each array net's wiring capacitance, and each device's junctions and terminal resistances, from the drawn geometry |
 
 The device table is generated from ngspice runs of the kit's models by `tech/sky130/characterise.py` (`make devices`, about 16 s) and is committed with it. The sizing procedure, the block's circuit and the figures of the last runs are described in `doc/sizer.md`, the benches and their cost in `doc/benches.md`, the arrays in `doc/arrays.md`, and the studies of bare branches and of the quad alone in `doc/studies.md`.
 
@@ -34,7 +35,9 @@ Our own checks sit beside it, and `make check` runs them all:
 | `checks/current_density.py` | `make check-layout` | a met1 or met2 path, via1 or mcon carries more than half of the kit's 90 C figure at the worst DC state of the sizing file |
 | `checks/pair_balance.py` | `make check-extracted` | the ground or total capacitance of a matched pair differs by more than 2 %, a mirrored coupling by more than 5 % and 0.05 fF, or the quad's differential LO-to-IF coupling exceeds 10 aF |
 | `benches/arrays/tail_drop.py` | `make check-extracted` | a tail finger's source sits more than 2 mV above the VSS port at 0.8 mA a tail |
-| `checks/prediction.py` | `make check-prediction` | a predicted gm, Cgs or gain of the sizing lies more than 25 % from the operating point or the sign-off's conversion run at any corner of that run; a miss of the book's Cgs formula is printed as listed while `kunquadsizer:miss:cgs_formula` is pending, and a listed row with no miss fails |
+| `checks/parasitics.py` | `make check-extracted` | the tool's drawn capacitance of a net or net pair over 10 fF lies more than 15 % from Magic's extraction, a terminal resistance over 0.5 ohm more than 25 %, or a junction figure more than 0.1 % |
+| `benches/studies/extracted_arrays.py` | `make check-extracted-benches` | the conversion bench at tt and ff_hot_1v89, with the lumped arrays of the sign-off's extraction in place of M1 to M8, misses a row of the specification |
+| `checks/prediction.py` | `make check-prediction` | a predicted gm, Cgs or gain of the sizing lies more than 25 % from the operating point or the sign-off's conversion run at any corner of that run, or its gain with the drawn arrays more than 25 % from the extracted runs; a miss of the book's Cgs formula is printed as listed while `kunquadsizer:miss:cgs_formula` is pending, and a listed row with no miss fails |
 | `benches/studies/quad_alone.py --widths --check` | `make check-commutation` | the sizer's commutation efficiency of the quad lies more than 3 % from the quad-alone deck at any of the three widths of the sizing |
 
-`checks/pair_balance.py` and `benches/arrays/tail_drop.py` read the netlists with wire resistance that the sign-off run extracts into `build/signoff/gilbert_mixer/netlists/`.
+`checks/pair_balance.py`, `checks/parasitics.py`, `benches/arrays/tail_drop.py` and `benches/studies/extracted_arrays.py` read the netlists with wire resistance that the sign-off run extracts into `build/signoff/gilbert_mixer/netlists/`.

@@ -101,6 +101,37 @@ Under the tails, VTAIL is 0.7759 V for 0.8 mA a tail on the schematic, and the e
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both arrays, and both faults of tests/faults are caught. The whole `make check` took 82 s of wall time, a rebuild of the tool included. The two arrays take 2786 um2 against the plan's estimate of 1200 um2, because of the gate tracks on both sides of every row, the 10 um tails, the shielded bus order and the wide ground strap. The plan's block estimate of 15900 um2 thus becomes about 17490 um2, under the 20000 um2 row but over the 17000 um2 floorplan target. Gate contacts at one end for the tails and the quad (about 40 ohm for a quad device) would save about 470 um2 by a hand estimate, at the cost of the near and far strap balance of the gate nets.
 
+## Drawn parasitics
+
+The tool states the parasitics of what it draws, so that the sizer can count them before any extraction. `kunquadsizer parasitics SIZING --json FILE` draws both arrays and prints, for each net, its wiring capacitance to the substrate and to every other net, and for each device its drain and source areas and perimeters (ad, as, pd, ps, summed over its fingers as LVS merges them) and the mean drop of each terminal's fingers from the net's port label, per ampere, with every finger drawing an equal share. The last is the diagonal of the resistance matrix that benches/netlists/lump_wiring.py keeps for a lumped terminal.
+
+- The capacitance (src/layout/capacitance.rs) follows the extraction model of the kit's Magic technology file: area to the substrate, perimeter fringe, overlap between layers, sidewall coupling to the nearest shape of the same layer with its distance term, and fringe onto the planes below, each shielded by what lies between. The coefficients are those of the file's first extraction style, ngspice(), which the device table's generator parses into the table's `[wiring]` section (tech/sky130/characterise.py). Connectivity is built from the shapes (src/layout/connect.rs). Diffusion is split into sources and drains by the gates, nets are named from the port labels, and an unlabelled piece of metal is an error.
+- The junctions and the terminal resistances (src/layout/terminals.rs) come from the tiler's plan. Every column, licon, li1 strip, mcon, strap, via1, track and bus is a resistor of a nodal network per net, grounded under the port label, with the sheet and contact figures of the same file. As in Magic, a column's area and perimeter are shared evenly between the gates beside it, a column with gates on both sides is entered at the middle of the gate edge, and the gate terminal sits at the middle of the finger, so that the poly from there to each bar is counted.
+
+`make check-extracted` holds these figures against Magic's rc extraction of the same arrays from the sign-off run with checks/parasitics.py: every net's total capacitance and every net pair over 10 fF within 15 %, every terminal resistance over 0.5 ohm within 25 %, and every junction figure within 0.1 %. The figures below are from the `make check` of the working tree that became this commit, on the design's own sizing.
+
+| Array | Net | Ours (fF) | Magic's (fF) | Largest pairs (fF) |
+|---|---|---|---|---|
+| quad_array | IFP_INT | 75.567 | 75.567 | A 23.73, B 23.73, IFN_INT 13.60 |
+| quad_array | LOP | 102.185 | 102.184 | VSS 44.64, LON 38.45 |
+| quad_array | A | 74.362 | 74.362 | IFP_INT 23.73, IFN_INT 23.71, VSS 11.30 |
+| gm_array | A | 77.977 | 77.977 | SA 41.92, B 13.07, VSS 11.53 |
+| gm_array | RF_GP | 82.514 | 82.514 | VSS 42.95, RF_GN 26.08 |
+| gm_array | SA | 165.726 | 165.726 | VSS 70.16, A 41.92, SB 27.46, VTAIL 13.80 |
+| gm_array | VTAIL | 121.087 | 121.086 | VSS 90.79 |
+
+| Device | Drain (ohm) | Gate (ohm) | Source (ohm) | Magic's, worst error | ad, as (um2) | pd, ps (um) |
+|---|---|---|---|---|---|---|
+| M1 | 3.538 | 12.194 | 3.332 | -0.06 % | 16.8, 19.6 | 126.72, 147.84 |
+| M2 | 3.564 | 12.295 | 2.926 | -0.06 % | 16.8, 16.8 | 126.72, 126.72 |
+| M5 | 3.708 | 16.288 | 4.486 | -0.04 % | 25.2, 39.2 | 190.08, 295.68 |
+| M6 | 3.805 | 16.385 | 4.875 | -0.04 % | 25.2, 39.2 | 190.08, 295.68 |
+| M7, M8 | 1.863, 2.038 | 13.658 | 0.875 | -0.48 % | 39.2, 39.2 | 287.84, 287.84 |
+
+All 95 judged figures pass, the worst being the tails' source at -0.48 %. Every capacitance lies within 0.01 % of Magic's and every junction figure is equal. The partner nets (M3, M4, B, SB, RF_GN, IFN_INT, LON) read like the ones above within their pair balance. The gate figure here is Magic's, from the middle of the finger, and is not the gate resistance of `kunquadsizer gates`, which also counts the distributed poly as W/12L. On the reference arrays of the sizing before this commit and on 13 further sizings (fingers of 1.69 to 40 um, L 0.15 to 4 um, 2 to 30 units), run through Magic with signoff's extraction commands outside the sign-off, every junction was equal and the worst resistance lay within 2.1 % (the tails' source with two units). Those runs are not in the repository.
+
+tests/capacitance.rs holds one net of a small array against a hand calculation written in its comments, a parallel-plate overlap, sidewall coupling at two spacings, the nearest shape shielding in both orders, two geometries pinned to Magic's figures, and an unlabelled shape and a label off its layer, which fail. tests/terminals.rs holds the junctions and M5's gate (124.05 ohm) of a small array against a hand count, nearer fingers reading less in both orders, and a plan that leaves a terminal unreached, which fails. tests/checks/test_parasitics.py holds the check's limits either side, its floors, the worst of unequal errors in both orders, and missing or garbled inputs.
+
 ## Netlist of the block's benches
 
 The block's benches simulate each array as a lumped netlist, written by benches/netlists/lump_wiring.py from Magic's full rc extraction. The parallel fingers of each device become one instance with W, nf, ad, as, pd and ps summed, as LVS merges them, and each finger's diffusion area and perimeter are counted on the net that they sit on. Transistors with all four terminals on one net (the dummies) are dropped, as LVS drops them. The wiring resistance of each net is reduced to a few resistors between the node that bears the net's name and one node for each device terminal. They hold the resistance matrix that these terminals see when each finger of a terminal draws an equal share of its current (a line with nf fingers counts nf times), so the mean drop over a device's fingers and the drop that one device causes on another through a shared path are those of Magic's network. A device's body is lumped like its other terminals, and terminals fed through the same pieces in the same shares share one node. The wiring capacitance of each pair of nets is placed on the nets' own nodes. benches/netlists/merge_fingers.py does the merge alone and leaves every other line as it is.
