@@ -19,13 +19,15 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+sys.path.insert(0, str(ROOT / "benches" / "studies"))
+import lumped_bounds  # noqa: E402
 import records  # noqa: E402
+from lumped_bounds import StudyError, cpu_seconds, environment_of  # noqa: E402
 from records import RecordError  # noqa: E402
 
 CONFIG = Path("signoff/gilbert_mixer.toml")
 CELL = "gilbert_mixer"
 NODES = "nodes.dat"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PARAMETER = re.compile(r"^\.param (\w+)=([-+0-9.eE]+)\s*$", re.M)
 LO_LINE = re.compile(r"^\.param lo_vpk_diff=[-+0-9.eE]+[ \t]*$", re.M)
 RECORD_LINE = re.compile(r"^wrdata conversion\.dat .*$", re.M)
@@ -73,10 +75,6 @@ FOLD_CYCLES = 910
 FOLD_PHASES = 256
 
 
-class StudyError(Exception):
-    pass
-
-
 # NETLIST AND DECK OF A CASE
 def with_capacitors(cells_text, c_vss_ff, c_sa_ff, where="cells.spice"):
     """The run's cells with ideal capacitors at A and B added inside the block."""
@@ -110,35 +108,10 @@ def with_probes(run_sp, lo_vpk_diff, where="run.sp"):
 
 
 # ONE RUN
-def environment_of(run_sp, corner, folder):
-    variables = {f"SIGNOFF_{name.upper()}": value for name, value in PARAMETER.findall(run_sp)}
-    return os.environ | variables | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "OMP_NUM_THREADS": "1"}
-
-
-def cpu_seconds(command, folder, environment, log):
-    """User and system CPU of the command and every child it waited for."""
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code:
-        raise StudyError(f"{' '.join(command)} exited with {code}, see {log}")
-    return usage.ru_utime + usage.ru_stime
-
-
 def figures_of(text, where):
-    figures, errors = {}, []
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise StudyError(f"{where}: cannot read '{line}'") from None
-        elif line.startswith("error"):
-            errors.append(line)
-    if errors or "gain_db" not in figures or "gain_int_db" not in figures:
-        raise StudyError(f"{where}: {errors[0] if errors else 'no gain_db and gain_int_db'}")
+    figures = lumped_bounds.figures_of(text, where)
+    if "gain_db" not in figures or "gain_int_db" not in figures:
+        raise StudyError(f"{where}: no gain_db and gain_int_db")
     return figures
 
 
