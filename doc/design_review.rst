@@ -707,7 +707,7 @@ Found while closing E1
      - ``python3 benches/studies/lumped_bounds.py --corners ff_hot_1v89``: gain -0.015 dB, supply -0.70 %, isolation -0.02 dB, IIP3 +0.337 dB against the rc netlist.
      - listed miss
    * - F3
-     - The brief for the terminal resistances took Magic's gate terminal to stop at the gate edge. Magic places it at the middle of the finger and counts the poly from there to each bar, about 60 % of M5's 13.1 ohm.
+     - The note "Matched arrays" said that Magic's extraction stops at the gate edge. Magic places the gate terminal at the middle of the finger and counts the poly from there to each bar, about 60 % of M5's 13.1 ohm on the sizing of commit e451982.
      - low
      - The drawn gate figure follows Magic, and the note "Matched arrays" says that it is not the gate resistance of ``kunquadsizer gates``. The sizer's gain does not use the gate figures.
      - checks/parasitics.py holds every gate figure, the worst -0.10 %.

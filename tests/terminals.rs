@@ -118,7 +118,7 @@ fn pair_gate_matches_a_hand_calculation() {
     assert_eq!(units.len(), 2);
     let hand = units.iter().sum::<f64>() / 4.0;
     let figure = device(&figures(array, &plan), "M5").gate_ohm;
-    assert!(close(figure, hand), "{figure} against {hand} by hand");
+    assert!(close(figure, hand), "{figure} against the calculation above, {hand}");
     assert!((figure - 124.05).abs() < 0.01, "{figure}");
 }
 

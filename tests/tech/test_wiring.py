@@ -99,7 +99,7 @@ def test_the_table_reader_rejects_a_missing_overlap(tmp_path):
 
 
 # KIT
-@pytest.mark.skipif(not KIT_TECH.is_file(), reason="the kit's Magic technology file is not installed")
 def test_committed_table_holds_the_kits_coefficients():
+    assert KIT_TECH.is_file(), f"the kit's Magic technology file {KIT_TECH} is missing"
     kit = characterise.wiring_coefficients(KIT_TECH, f"$PDK_ROOT/{characterise.MAGIC_TECH}")
     assert characterise.read_table(TABLE)["wiring"] == kit

@@ -38,7 +38,7 @@ The gate pitch is the kit's minimum, one licon (0.17 um) and two licon-to-gate s
 
 Each unit is contacted at both ends of its fingers. A poly bar 0.075 um from the diffusion joins the two gates at each end and holds 3 x 2 poly licons from 0.2 um outwards, under an li1 pad with 3 x 2 mcons and a met1 pad. The first licon sits 0.2 um from the diffusion, not at the 0.19 um of licon.14, so that npc stays 0.1 um from the gate (npc.4 asks 0.09 um), because neither of signoff's decks checks npc. A 0.58 um met1 strap runs from each pad outwards to the gate net's met2 track on that side and lands on it through two via1.
 
-`kunquadsizer gates SIZING` prints each device's gate resistance from the drawn geometry. A finger contacted at both ends counts Rsh W / 12L of distributed poly, and half of each end's network: the poly from the diffusion edge to the first licon at the finger's length, and twice the unit's share of licons, mcons, via1 and met1 strap. The device's fingers are in parallel, and its met2 gate tracks and the met1 gate bus from the port label are added with each segment weighted by the square of the share of the gate current that it carries. The sheet and contact figures are those of the Magic tech file (poly 48.2 ohm/sq, poly licon 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, met1 and met2 0.125 ohm/sq). The model takes the whole neck at the finger's length, so it overstates the contact share a little. Magic's extraction cannot stand in for it, because the kit models nfet_01v8 with rgatemod = 0 and Magic stops at the gate edge.
+`kunquadsizer gates SIZING` prints each device's gate resistance from the drawn geometry. A finger contacted at both ends counts Rsh W / 12L of distributed poly, and half of each end's network: the poly from the diffusion edge to the first licon at the finger's length, and twice the unit's share of licons, mcons, via1 and met1 strap. The device's fingers are in parallel, and its met2 gate tracks and the met1 gate bus from the port label are added with each segment weighted by the square of the share of the gate current that it carries. The sheet and contact figures are those of the Magic tech file (poly 48.2 ohm/sq, poly licon 152 ohm, mcon 9.3 ohm, via1 4.5 ohm, met1 and met2 0.125 ohm/sq). The model takes the whole neck at the finger's length, so it overstates the contact share a little. Magic's extraction cannot stand in for it, because the kit models nfet_01v8 with rgatemod = 0, so no simulation sees the poly over the channel, and Magic's own gate terminal sits at the middle of each finger (section "Drawn parasitics").
 
 ## Wiring
 
