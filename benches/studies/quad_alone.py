@@ -35,7 +35,6 @@ VECTORS = ("v(ifp_int)", "v(ifn_int)", "i(vd1)", "i(vd2)", "i(vd3)", "i(vd4)", "
 LEVELS = ("v(a)", "v(b)", "v(lo_gp)", "v(lo_gn)")
 
 # RF CURRENTS INTO A AND B
-TAIL_MA = 0.744
 RF_UA = 45.0
 
 # WINDOW
@@ -264,11 +263,15 @@ def simulate(scratch, label, models, parameters, measurement):
     return figures
 
 
-def volts(sizing, name):
+def bias(sizing, group, name):
     try:
-        return float(sizing["bias"]["volts"][name])
+        return float(sizing["bias"][group][name])
     except (KeyError, TypeError, ValueError):
-        raise CheckError(f"the sizing has no number bias.volts.{name}") from None
+        raise CheckError(f"the sizing has no number bias.{group}.{name}") from None
+
+
+def volts(sizing, name):
+    return bias(sizing, "volts", name)
 
 
 def conditions(arguments):
@@ -281,7 +284,7 @@ def conditions(arguments):
     common = schematic_sizes(arguments.schematic) | {
         "vlob": volts(sizing, "VLOB"),
         "f_lo": locked["f_lo"],
-        "i_dc": TAIL_MA * 1e-3,
+        "i_dc": bias(sizing, "currents_ma", "tail") * 1e-3,
         "i_rf": RF_UA * 1e-6,
         "t_start": START,
         "t_stop": START + LENGTH,

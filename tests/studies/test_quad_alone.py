@@ -276,7 +276,7 @@ def sizing(path, efficiencies, changes=None):
                for width, (fingers, _) in WIDTHS.items()]
     for (index, key), value in (changes or {}).items():
         entries[index][key] = value
-    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}}, "predictions": {"commutation": entries}}))
+    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}, "currents_ma": {"tail": 0.6}}, "predictions": {"commutation": entries}}))
     return path
 
 
@@ -328,7 +328,7 @@ def test_worst_width(quad, runs, capsys, tmp_path, errors, verdict):
 def test_sizing_without_commutation(quad, runs, capsys, tmp_path):
     scratch, _ = runs
     path = tmp_path / "s.json"
-    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}}, "predictions": {"gain_db": 17.4}}))
+    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}, "currents_ma": {"tail": 0.6}}, "predictions": {"gain_db": 17.4}}))
     code, line = check(quad, capsys, path, scratch)
     assert code == 1
     assert line.startswith("commutation FAIL: ") and "has no list predictions.commutation" in line
@@ -420,3 +420,11 @@ def test_quad_junctions_may_differ_but_sizes_may_not(quad, tmp_path):
                                       "XM2 IFN_INT LO_GN A VSS sky130_fd_pr__nfet_01v8 W=125"))
     with pytest.raises(SystemExit, match="differ in size"):
         quad.schematic_sizes(path)
+
+
+def test_the_tail_comes_from_the_sizing(quad, tmp_path):
+    path = tmp_path / "s.json"
+    path.write_text(json.dumps({"bias": {"volts": {"VLOB": VLOB}, "currents_ma": {"tail": 0.6}}}))
+    assert quad.bias(json.loads(path.read_text()), "currents_ma", "tail") == 0.6
+    with pytest.raises(quad.CheckError, match="no number bias.currents_ma.tail"):
+        quad.bias({"bias": {"volts": {"VLOB": VLOB}}}, "currents_ma", "tail")

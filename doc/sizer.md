@@ -172,14 +172,14 @@ The offset sigma is 3.09 mV against the sizer's 2.57 mV (loads 1.95 mV, quad 1.6
 
 The conversion bench runs 1.65 us at a step held at 50 ps and fits the decay of the IF ports, and the quiescent bench runs 0.15 us. The choice of the step, the fit and the cost of one run are in the note "Conversion and quiescent benches". The quad alone reads the same commutation efficiency at a 20 ps and a 10 ps step (note "Studies on bare branches").
 
-The `make check` of the working tree that became this commit took 11 min 15 s of wall time on 8 cores, with a mutation run on 3 of them, and 49 min 50 s of user CPU time, a build of the tool in a fresh copy included. Its sign-off spent 411 s of wall time on the 92 bench runs, and `make check-commutation` ran three quad-alone runs in 116 CPU s.
+The sign-off and the checks after it (`make signoff check-extracted check-extracted-benches check-prediction check-commutation` in a copy of the working tree that became this commit, 6 cores) took 8 min 47 s of wall time and 2662 s of user CPU time. `make check-extracted-benches` adds two conversion runs of the extracted block, 67 CPU s, and the sizer takes about 0.5 s a sizing.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `make check` in a copy of the working tree, 8 cores shared | 675 s, spec 411 s | 2990 s user, 55 s system |
-| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone (2 cores) | 1454 s (24 min 14 s), spec 1111 s | 2688 s user, 54 s system |
+| `CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` in a clean clone of commit dee9de3 (2 cores) | 1561 s (26 min 1 s), spec 1126 s | 2862 s user, 58 s system |
+| `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit a1c7824 (2 cores) | 1454 s (24 min 14 s), spec 1111 s | 2688 s user, 54 s system |
 
-The two-core run (commit a1c7824) fetched and built the tool's crates from an empty HOME and ended with exit 0 and SIGNOFF OPEN. Two short test builds ran on the machine beside it, not pinned away from its cores. The two-core time is two fifths of the 60-minute budget, before the block's extracted netlists enter the benches. Its three quad-alone runs of `make check-commutation` took 120 CPU s.
+The two-core run of dee9de3 fetched and built the tool's crates from an empty HOME, and ran every stage of `make check` with a full study of the extracted block on six other cores of the machine. It ended with exit 2 in its last stage, `make check-commutation`, whose deck still drove the tails' earlier 0.744 mA. The next commit makes the deck take the sizing's tail current, which changes only that stage's inputs. The two-core time is 43 % of the 60-minute budget.
 
 ## Area
 

@@ -81,7 +81,7 @@ This study holds the block's switching quad alone, to separate its commutation l
 
 The deck `benches/studies/quad_alone.sp` holds M1 to M4 as the schematic draws them (nfet_01v8, W 120 um, L 0.15 um, nf 24), the block's LO network and its load network. The driver reads every size from the schematic `build/spice/gilbert_mixer.spice` and VLOB (1.2235 V, bias.volts.VLOB) from the sizing, and it stops if the schematic's connections, models or stripe count no longer match the deck. The LO and RF frequencies and the LO amplitude are the locked conditions at tt. The driver runs ngspice 45 with the .spiceinit of signoff's runs, one thread a run and two runs at once, and each run gets its own folder `quad_alone/CASE` under FOLDER with its `header.spice`, log, record `quad_alone.dat` and `figures.txt`.
 
-- A and B are fed by ideal current sources of 0.744 mA each with 45 uA peak at the RF frequency, in antiphase, so the differential RF current is 90 uA peak.
+- A and B are fed by ideal current sources of the sizing's tail current each (0.744 mA in the tables of this section down to "At the sizer's widths", from the sizing of that time) with 45 uA peak at the RF frequency, in antiphase, so the differential RF current is 90 uA peak.
 - LOP and LON carry a 910 MHz sine, 0.6 V peak differential, into the 2 pF coupling capacitors, and the gates are biased from an ideal VLOB through the 20 kohm gate resistors.
 - The load network is 6 stripes of res_xhigh_po_5p73 (l 19.88 um) from VDD 1.8 V to each IF node, with C_F (36.68 um square) across them.
 - In the held cases the drains are tied through 1 mohm to ideal sources at the nominal run's mean drain level (0.9277 V). ngspice ends with a fatal error at `.if` once the kit's models are included, so a parameter switches this resistor between 1 mohm and 1 Tohm instead.
@@ -135,7 +135,7 @@ The sizing that `kunquadsizer size designs/gilbert_mixer.toml` writes now has th
 
 These figures come from `python3 benches/studies/quad_alone.py --widths --driven-if --check --jobs 3` on the sizing and schematic of the `make check` recorded in the note "Sizer and whole-block schematic", six runs and 215 CPU s. The sizer reads every width within 1 % below the deck, inside the 3 % that `make check-commutation` holds at the three widths with the nominal case alone. Its Y is 1 to 6 % below the deck's, and at 240 um the deck's steering with its node loss is 0.946 against the sizer's 0.934.
 
-With `--check`, the driver holds the sizer's efficiency within 3 % of the deck's at every width and ends with a line `commutation PASS` or `commutation FAIL` that names the worst width. It also fails on a sizing without the list or with a field that is not a number, on a width without a run, on a record without the RF tone and on an ngspice error, including one after which ngspice exits with status 0. `--reuse` measures the runs already under FOLDER and runs nothing. The Make target `check-commutation` runs the three nominal cases two at once with the check. Its command took 143 CPU s and 94 s wall on a shared machine, and with the sizing above it fails at 240 um.
+With `--check`, the driver holds the sizer's efficiency within 3 % of the deck's at every width and ends with a line `commutation PASS` or `commutation FAIL` that names the worst width. It also fails on a sizing without the list or with a field that is not a number, on a width without a run, on a record without the RF tone and on an ngspice error, including one after which ngspice exits with status 0. `--reuse` measures the runs already under FOLDER and runs nothing. The Make target `check-commutation` runs the three nominal cases two at once with the check. On the sizing of this commit (tails of 0.6 mA) the sizer reads the deck's efficiency 0.73 %, 0.86 % and 0.54 % low at 60, 120 and 240 um (0.9269, 0.9184 and 0.8808 against 0.9337, 0.9264 and 0.8855). The deck took its tail current from a fixed 0.744 mA until this commit, and with the tails at 0.6 mA that put the check 8.1 % off at 240 um. Its command took 143 CPU s and 94 s wall on a shared machine, and with the sizing above it fails at 240 um.
 
 ## Threshold of a merged device
 
