@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
 import time
@@ -22,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "benches" / "studies"))
 import lumped_bounds  # noqa: E402
 import records  # noqa: E402
-from lumped_bounds import StudyError, cpu_seconds, environment_of  # noqa: E402
+from lumped_bounds import StudyError, environment_of  # noqa: E402
 from records import RecordError  # noqa: E402
 
 CONFIG = Path("signoff/gilbert_mixer.toml")
@@ -121,21 +120,8 @@ def run(template, folder, case, corner, spiceinit, reuse):
     run_sp = with_probes((template / "run.sp").read_text(), lo_vpk_diff, template / "run.sp")
 
     # a kept run of the same netlist and deck is measured again without a new simulation
-    timed = folder / "cpu_s"
-    kept = reuse and timed.is_file() and all((folder / name).is_file() for name in ("cells.spice", "run.sp")) and \
-        (folder / "cells.spice").read_text() == cells and (folder / "run.sp").read_text() == run_sp
+    cpu = lumped_bounds.simulated(template, folder, cells, run_sp, corner, spiceinit, reuse)
     environment = environment_of(run_sp, corner, folder) | {"SPICE_USERINIT_DIR": str(spiceinit)}
-    if not kept:
-        if folder.exists():
-            shutil.rmtree(folder)
-        shutil.copytree(template, folder, ignore=shutil.ignore_patterns("*.dat", "*.log"))
-        (folder / "cells.spice").write_text(cells)
-        (folder / "run.sp").write_text(run_sp)
-        timed.write_text(f"{cpu_seconds(['ngspice', '-b', 'run.sp'], folder, environment, folder / 'run.log')}\n")
-    try:
-        cpu = float(timed.read_text())
-    except ValueError:
-        raise StudyError(f"{timed} holds no number") from None
     log = (folder / "run.log").read_text()
     if re.search(r"^\s*error", log, re.M | re.I):
         raise StudyError(f"{folder / 'run.log'} reports an ngspice error")

@@ -100,6 +100,26 @@ def figures_of(text, where):
     return figures
 
 
+def simulated(template, folder, cells, run_sp, corner, spiceinit, reuse):
+    """CPU seconds of ngspice on a copy of the template with its cells and deck replaced, or of the kept
+    run of the same cells and deck."""
+    timed = folder / "cpu_s"
+    kept = reuse and timed.is_file() and all((folder / name).is_file() for name in ("cells.spice", "run.sp")) and \
+        (folder / "cells.spice").read_text() == cells and (folder / "run.sp").read_text() == run_sp
+    if not kept:
+        environment = environment_of(run_sp, corner, folder) | {"SPICE_USERINIT_DIR": str(spiceinit)}
+        if folder.exists():
+            shutil.rmtree(folder)
+        shutil.copytree(template, folder, ignore=shutil.ignore_patterns("*.dat", "*.log"))
+        (folder / "cells.spice").write_text(cells)
+        (folder / "run.sp").write_text(run_sp)
+        timed.write_text(f"{cpu_seconds(['ngspice', '-b', 'run.sp'], folder, environment, folder / 'run.log')}\n")
+    try:
+        return float(timed.read_text())
+    except ValueError:
+        raise StudyError(f"{timed} holds no number") from None
+
+
 def run(template, folder, block, corner, spiceinit, reuse):
     cells = (template / "cells.spice").read_text()
     if block is not None:
@@ -107,21 +127,9 @@ def run(template, folder, block, corner, spiceinit, reuse):
 
     # a kept run of the same netlist is post-processed again, so a change of the post-processing
     # needs no new simulation
-    timed = folder / "cpu_s"
     run_sp = (template / "run.sp").read_text()
-    kept = reuse and timed.is_file() and all((folder / name).is_file() for name in ("cells.spice", "run.sp")) and \
-        (folder / "cells.spice").read_text() == cells and (folder / "run.sp").read_text() == run_sp
+    cpu = simulated(template, folder, cells, run_sp, corner, spiceinit, reuse)
     environment = environment_of(run_sp, corner, folder) | {"SPICE_USERINIT_DIR": str(spiceinit)}
-    if not kept:
-        if folder.exists():
-            shutil.rmtree(folder)
-        shutil.copytree(template, folder, ignore=shutil.ignore_patterns("*.dat", "*.log"))
-        (folder / "cells.spice").write_text(cells)
-        timed.write_text(f"{cpu_seconds(['ngspice', '-b', 'run.sp'], folder, environment, folder / 'run.log')}\n")
-    try:
-        cpu = float(timed.read_text())
-    except ValueError:
-        raise StudyError(f"{timed} holds no number") from None
 
     command = POST.search((template / "post.log.cmd").read_text())
     if not command:
